@@ -1,0 +1,30 @@
+.subckt ota VDD VSS VBN INP INN OUT
+
+* input pair, four fingers a side for a common-centroid layout
+* l=8: intrinsic gain near 350, the largest share of the ota's gain
+* w=100 a side: gm/id near 20 at 10 ua, so gm1 near 0.2 ms sets the ugb with cc
+XM1A MIR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM1B MIR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM1C MIR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM1D MIR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2A OUT INN TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2B OUT INN TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2C OUT INN TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2D OUT INN TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* mirror load, lvt so that the diode leaves m1 headroom at 1.7 v
+* l=8: its gds is a third of the pair's, so the gain stays near 48 db
+XM3A MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3B MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4A OUT MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4B OUT MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* tail, two unit sinks on vbn for 20 ua
+XM6A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+CWTAIL TAIL VSS 15f
+CWMIR MIR VSS 20f
+CWOUT OUT VSS 25f
+.ends ota
