@@ -49,14 +49,17 @@ def phase_margin(freq, loop_gain):
 
 
 def pole_frequency(freq, response):
-    """First frequency where |response| falls 3 dB below its value at the lowest frequency."""
+    """First frequency where the response lags its lowest-frequency phase by 45 degrees.
+
+    The phase, not the magnitude, is used because the rail's response to the
+    follower's gate peaks above its pole at high load.
+    """
     freq, response = _check(freq, response)
-    magnitude = 20 * np.log10(np.abs(response))
-    drop = magnitude[0] - magnitude - 10 * np.log10(2)
-    below = np.nonzero(drop >= 0)[0]
-    if below.size == 0 or below[0] == 0:
-        raise DataError("pole: the response does not fall 3 dB within the sweep")
-    index = below[0]
-    fraction = -drop[index - 1] / (drop[index] - drop[index - 1])
+    lag = -np.degrees(np.unwrap(np.angle(response / response[0])))
+    beyond = np.nonzero(lag >= 45)[0]
+    if beyond.size == 0:
+        raise DataError("pole: the response never lags 45 degrees within the sweep")
+    index = beyond[0]
+    fraction = (45 - lag[index - 1]) / (lag[index] - lag[index - 1])
     logf = np.log10(freq)
     return 10 ** (logf[index - 1] + fraction * (logf[index] - logf[index - 1]))

@@ -125,7 +125,13 @@ def test_pole_frequency_of_one_pole():
     assert pole_frequency(freq, response) == pytest.approx(1.8e6, rel=0.01)
 
 
+def test_pole_of_two_poles_takes_the_lower():
+    freq = np.logspace(3, 9, 601)
+    response = 0.9 / ((1 + 1j * freq / 1.8e6) * (1 + 1j * freq / 180e6))
+    assert pole_frequency(freq, response) == pytest.approx(1.8e6, rel=0.03)
+
+
 def test_pole_outside_sweep_fails():
     freq = np.logspace(3, 5, 101)
-    with pytest.raises(DataError, match="3 dB"):
+    with pytest.raises(DataError, match="45 degrees"):
         pole_frequency(freq, 1 / (1 + 1j * freq / 1e7))

@@ -1,0 +1,37 @@
+khoquietrail psrr: supply rejection at 4 ma
+.include ip/khoquietrail.spice
+.include benches/fixture.spice
+
+Vsupply supply 0 {vdd} ac 1
+Rsupply supply vdd 0.5
+Vreference reference 0 1.0
+Rreference reference vref 10k
+Xdut vdd 0 vref vout khoquietrail
+
+Vclock clocksource 0 0
+Rclock clocksource clk 1k
+Xdomain vout 0 clk q domain
+
+* the sink draws ten times its bench current
+Iload 0 isteady 0.4m
+Iswitch 0 iswitch 0
+Vstep stepsource 0 0
+Rstep stepsource step 1k
+Vmeter vout load 0
+Xsink load 0 isteady iswitch step sink
+
+.control
+op
+let rail = v(vout)
+let supply = -i(Vsupply) - i(Vmeter)
+echo "rail = $&rail" > live.txt
+echo "supply = $&supply" >> live.txt
+
+* rejection is referred to the dut's own pins
+ac dec 20 1k 10meg
+let rejection = db(v(vdd)/v(vout))
+meas ac psrr_10k_db find rejection at=10k
+meas ac psrr_100k_db find rejection at=100k
+meas ac psrr_1m_db find rejection at=1meg
+.endc
+.end

@@ -1,0 +1,44 @@
+khoquietrail load step, 0.5 to 4 mA and back, without and with the domain capacitance
+
+.include ../ip/khoquietrail.spice
+.include fixture.spice
+
+* supply and reference
+Vsupply supply 0 {vdd}
+Vref reference 0 1.0
+
+* load step, 1 ns edges
+Vstep stepsource 0 pulse(0 1.8 2u 1n 1n 10u 40u)
+Rstep stepsource step 50
+
+* domain idle
+Vclock clocksource 0 0
+Rclock clocksource clock 50
+
+* rail with the domain alone
+Rsupply supply vdd 0.5
+Rref reference vref 10k
+Xdut vdd 0 vref vout khoquietrail
+Xdomain vout 0 clock q domain
+Xsink vout 0 isteady iswitch step sink
+Isteady 0 isteady 50u
+Iswitch 0 iswitch 350u
+
+* rail with the domain capacitance
+Rsupplycap supply vddcap 0.5
+Rrefcap reference vrefcap 10k
+Xdutcap vddcap 0 vrefcap voutcap khoquietrail
+Xdomaincap voutcap 0 clock qcap domain
+Xsinkcap voutcap 0 isteadycap iswitchcap step sink
+Isteadycap 0 isteadycap 50u
+Iswitchcap 0 iswitchcap 350u
+Xcap voutcap 0 domaincap
+
+.control
+set num_threads=1
+save v(step) v(vout) v(voutcap)
+tran 1n 22u
+wrdata step.dat v(step) v(vout) v(voutcap)
+.endc
+
+.end

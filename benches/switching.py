@@ -1,0 +1,42 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import pattern, wrdata
+from measure.edges import crossings
+from measure.periods import average, burst_charge
+from measure.wrdata import DataError
+
+RAIL = 1.0
+SETTLE = 5e-6
+SAMPLE_DELAY = 30e-9
+# the counter corrects any state within ten clocks
+FIRST_CHECKED_EDGE = 10
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    time, (clock, q, vout, load) = wrdata.read(folder / "switching.dat", 4)
+
+    edges = crossings(time, clock, RAIL / 2)
+    settled = edges[edges >= SETTLE]
+    if settled.size < 10:
+        raise DataError(f"switching: {settled.size} clock edges after {SETTLE * 1e6:g} us, too few to average over")
+    rail = average(time, vout, settled[0], settled[-1])
+
+    instants = edges[FIRST_CHECKED_EDGE:] + SAMPLE_DELAY
+    bits = pattern.sample(time, q, instants[instants <= time[-1]], 0.3 * RAIL, 0.7 * RAIL)
+
+    print(f"rail_error_mv = {abs(rail - RAIL) * 1e3:.3f}")
+    print(f"domain_errors = {pattern.errors(bits)}")
+    print(f"rail_min_v = {vout[time >= edges[0]].min():.4f}")
+    print(f"burst_charge_pc = {burst_charge(time, load, settled) * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DataError as error:
+        sys.exit(f"switching: {error}")

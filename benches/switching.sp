@@ -1,0 +1,36 @@
+khoquietrail under the clocked domain at 25 MHz, 4 mA in bursts
+
+.include ../ip/khoquietrail.spice
+.include fixture.spice
+
+* supply and reference
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 0.5
+Vref reference 0 1.0
+Rref reference vref 10k
+
+* 25 MHz clock
+Vclock clocksource 0 pulse(0 1.0 100n 1n 1n 19n 40n)
+Rclock clocksource clock 50
+
+* load switch in step with the clock
+Vstep stepsource 0 pulse(0 1.8 100n 1n 1n 19n 40n)
+Rstep stepsource step 50
+
+Xdut vdd 0 vref vout khoquietrail
+Xdomain vout 0 clock q domain
+
+* 0.5 mA steady and 7 mA while the clock is high, 4 mA mean
+Vload vout load 0
+Xsink load 0 isteady iswitch step sink
+Isteady 0 isteady 50u
+Iswitch 0 iswitch 700u
+
+.control
+set num_threads=1
+save v(clock) v(q) v(vout) i(vload)
+tran 0.5n 10u
+wrdata switching.dat v(clock) v(q) v(vout) i(vload)
+.endc
+
+.end

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the
+specification and the plan, and each finding below is a concrete case that
+breaks the plan, worked by hand. A second reading of the plan added the cases
+B1 to B3. Every case names the test, bench or sign-off row that covers it in
+the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Supply ripple enters the gate node through gds1 + gds4 of the OTA, so
+       rejection at 10 kHz is capped by the OTA's own gain, not by loop gain.
+       A 46 dB OTA at ss_cold, 1.7 V, with the mirror near triode gives
+       39.7 dB.
+     - high
+     - Long L on both the pair (8 um) and the mirror (8 um), and an lvt mirror
+       that leaves at least 0.25 V across M4 at ss_cold. The OTA reaches 45 to
+       48 dB, short of the 50 dB budget (see the failure notes), and the
+       rejection rows still hold.
+     - rows psrr_10k and psrr_100k at three corners; the loop bench prints the
+       low-frequency loop gain
+   * - R2
+     - A model that injects ripple through gds4 alone is 3.4 dB off the
+       transistors at 100 kHz.
+     - high
+     - The model fits an injection conductance from VDD to the gate, from the
+       core's terminals.
+     - row model_agreement (model not built yet, listed in signoff/pending)
+   * - R3
+     - No model row could catch a mirror at minimum length.
+     - high
+     - Row model_rejection_10k, from the model under the clocked domain.
+     - row model_rejection_10k and the mirror fault (not built yet, listed)
+   * - R4
+     - A settle time or an error that is negative fails a maximum.
+     - high
+     - Start-up is timed from the start of the ramp, bias settling is zero
+       when already within 5 % at the end of the ramp, and errors are
+       magnitudes.
+     - rows startup, bias_start, main_rail; tests/test_settle.py (a signal
+       that settles before its start gives zero)
+   * - R5
+     - A bleeder mirrored from the beta multiplier falls to about 75 uA at
+       ss_cold, and the follower pole with it.
+     - high
+     - Bleeder of 16 unit sinks (160 uA at tt), M5 of 500 um.
+     - row phase_margin at three corners; the loop bench prints the follower
+       pole at each load
+   * - R6
+     - Undershoot is worst at ff_hot.
+     - medium
+     - M5 of 500 um.
+     - row undershoot at three corners
+   * - R7
+     - A 10 kHz tone under switching sits below the default tolerance, and
+       one tone period holds no whole window.
+     - medium
+     - Clock at 5 MHz with a pattern of ten cycles, 10 us of settling and two
+       whole tone periods, mean removed, reltol = 1e-5, and a recorded run at
+       half the tolerance.
+     - row main_rejection_10k; the convergence record in the README
+   * - R8
+     - An unloaded bias bench judges start-up on half the real capacitance.
+     - medium
+     - Tail and bleeder replicas on VBN in the bias bench.
+     - row bias_start at three corners
+   * - R9
+     - The domain at 1.0 V is slow, and the kit's cell netlists carry no
+       junction areas.
+     - medium
+     - Clock at most 25 MHz, kit cells at parasitics = "c".
+     - row main_domain at three corners
+   * - R10
+     - Without start-up the generator regrows in under 1 us at ff_hot but in
+       milliseconds at ss_cold.
+     - note
+     - None needed, since a fault reruns its row at every corner.
+     - start-up fault against bias_start (not built yet, listed)
+   * - B1
+     - A 4 mA domain draws its charge in bursts at the clock edge, while the
+       switching rows drew it steadily.
+     - high
+     - The sink's switch follows the domain clock, so the load comes in
+       bursts, and the switching bench prints the lowest rail voltage. The
+       largest charge per clock edge is stated in the port table.
+     - rows main_rail and main_domain; figure switching.rail_min_v
+   * - B2
+     - The domain's capacitance had no limit, and 500 pF with no load leaves
+       about 44 degrees of margin.
+     - high
+     - A largest domain capacitance of 200 pF is stated in the port table,
+       and the loop, step and start-up benches run with none and with it.
+     - rows phase_margin, undershoot, recovery, startup (each printed for
+       both cases)
+   * - B3
+     - A generator that never starts can meet the start-up rows when the final
+       value is the end of the run.
+     - high
+     - Final values come from a separate operating point, which must be live
+       (rail within 25 mV of VREF, idle supply current in its window), and a
+       run whose end is not live fails.
+     - benches startup, bias and iq; tests/test_live.py

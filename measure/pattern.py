@@ -1,0 +1,44 @@
+import numpy as np
+
+from measure.wrdata import DataError
+
+# Q of a five-bit johnson counter, one full cycle
+JOHNSON = (1, 1, 1, 1, 1, 0, 0, 0, 0, 0)
+
+
+def sample(time, signal, instants, low, high):
+    """Logic levels at `instants`: 1 above `high`, 0 below `low`, None in between."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise DataError("pattern: time and signal must be equal 1-d arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise DataError("pattern: samples that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise DataError("pattern: time does not increase")
+    if not low < high:
+        raise DataError(f"pattern: the low threshold {low} is not below the high one {high}")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise DataError("pattern: a sampling instant lies outside the record")
+    levels = np.interp(instants, time, signal)
+    return [1 if level > high else 0 if level < low else None for level in levels]
+
+
+def errors(bits, pattern=JOHNSON):
+    """Bits that differ from `pattern` repeated, at the phase that fits best.
+
+    An undecided bit (None) is always wrong.  At least two whole repeats are
+    needed, since fewer can't tell a wrong sequence from a shifted one.
+    """
+    pattern = tuple(pattern)
+    if len(set(pattern)) != 2 or not set(pattern) <= {0, 1}:
+        raise DataError(f"pattern: {pattern} must hold both 0 and 1 and nothing else")
+    bits = list(bits)
+    if any(bit not in (0, 1, None) for bit in bits):
+        raise DataError("pattern: bits must be 0, 1 or None")
+    if len(bits) < 2 * len(pattern):
+        raise DataError(f"pattern: {len(bits)} bits are fewer than two repeats of {len(pattern)}")
+    length = len(pattern)
+    return min(sum(bit != pattern[(index + shift) % length] for index, bit in enumerate(bits))
+               for shift in range(length))

@@ -1,0 +1,66 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.wrdata import DataError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def load_step(droop=0.1, kick=0.08, tau=0.4e-6, regulation=0.012):
+    """Rail of 1.0 V that droops by `droop` at a 2 us load edge, settles 12 mV low, and kicks up at 12 us."""
+    time = np.linspace(0, 22e-6, 22001)
+    step = np.interp(time, [0, 2e-6, 2.001e-6, 12e-6, 12.001e-6, 22e-6], [0, 0, 1.8, 1.8, 0, 0])
+    low = 1.0 - regulation
+    after_up = np.clip(time - 2.001e-6, 0, None)
+    after_down = np.clip(time - 12.001e-6, 0, None)
+    vout = np.where(time <= 2.001e-6, 1.0, low - (droop - regulation) * np.exp(-after_up / tau))
+    vout = np.where(time <= 12.001e-6, vout, 1.0 + (kick - regulation) * np.exp(-after_down / tau))
+    return time, step, vout
+
+
+def test_step_figures_of_known_rail():
+    time, step, vout = load_step()
+    undershoot, recovery, overshoot = script("step").figures(time, step, vout)
+    assert undershoot == pytest.approx(0.1, abs=5e-4)
+    # from 88 mV under the plateau to 10 mV: tau ln(8.8)
+    assert recovery == pytest.approx(0.4e-6 * np.log(8.8), rel=1e-2)
+    assert overshoot == pytest.approx(0.08, abs=5e-4)
+
+
+def test_step_with_reversed_load_edges_fails():
+    time, step, vout = load_step()
+    with pytest.raises(DataError, match="rising then one falling"):
+        script("step").figures(time, 1.8 - step, vout)
+
+
+def test_step_recovery_grows_with_the_loop_time_constant():
+    time, step, vout = load_step(tau=1.2e-6)
+    assert script("step").figures(time, step, vout)[1] == pytest.approx(1.2e-6 * np.log(8.8), rel=1e-2)
+
+
+@pytest.mark.parametrize("bench, data", [("step", "step.dat"), ("switching", "switching.dat"), ("switching_10k", "switching_10k.dat")])
+def test_garbled_record_fails_clearly(tmp_path, bench, data):
+    (tmp_path / data).write_text((CASES / "garbled.dat").read_text())
+    done = subprocess.run([sys.executable, ROOT / "benches" / f"{bench}.py", tmp_path], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not a number" in done.stderr
+
+
+@pytest.mark.parametrize("bench", ["step", "switching", "switching_10k"])
+def test_missing_record_fails_clearly(tmp_path, bench):
+    done = subprocess.run([sys.executable, ROOT / "benches" / f"{bench}.py", tmp_path], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
