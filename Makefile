@@ -11,7 +11,7 @@ all: switching
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: build/gmid/stamp ip/bypass.spice
+build: setup build/gmid/stamp ip/bypass.spice
 
 build/gmid/stamp: design/gmid_sweep.py design/gmid.py
 	$(PYTHON) design/gmid_sweep.py --out build/gmid --jobs $(JOBS)
@@ -34,7 +34,9 @@ test: tests
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-plots: build
+# after a whole signoff run
+plots:
+	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py
 
 clean:

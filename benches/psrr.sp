@@ -30,6 +30,7 @@ echo "supply = $&supply" >> live.txt
 * rejection is referred to the dut's own pins
 ac dec 20 1k 10meg
 let rejection = db(v(vdd)/v(vout))
+wrdata psrr.txt v(vdd) v(vout)
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_1m_db find rejection at=1meg

@@ -8,19 +8,13 @@ import numpy as np
 
 from measure import wrdata
 from measure.edges import crossings
+from measure.periods import average
 from measure.settle import settle_time
 from measure.wrdata import DataError
 
 STEP_HIGH = 1.8
 BAND = 0.01
 LEVEL_WINDOW = 0.5e-6
-
-
-def mean_before(time, signal, instant):
-    inside = (time > instant - LEVEL_WINDOW) & (time <= instant)
-    if np.count_nonzero(inside) < 2:
-        raise DataError(f"step: too few samples in the {LEVEL_WINDOW * 1e6:g} us before {instant * 1e6:.3f} us")
-    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def figures(time, step, vout):
@@ -31,11 +25,11 @@ def figures(time, step, vout):
         raise DataError(f"step: expected one rising then one falling load edge, found {up.size} and {down.size}")
     up, down = up[0], down[0]
 
-    before = mean_before(time, vout, up)
+    before = average(time, vout, up - LEVEL_WINDOW, up)
     # the plateau starts at the sample before the edge, so that settle_time sees the edge inside
     first = np.searchsorted(time, up, side="right") - 1
     plateau = (np.arange(time.size) >= first) & (time <= down)
-    final = mean_before(time, vout, down)
+    final = average(time, vout, down - LEVEL_WINDOW, down)
     undershoot = before - vout[plateau].min()
     recovery = settle_time(time[plateau], vout[plateau], final, BAND, up)
     overshoot = vout[time >= down].max() - final

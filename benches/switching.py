@@ -11,7 +11,9 @@ from measure.wrdata import DataError
 
 RAIL = 1.0
 SETTLE = 5e-6
-SAMPLE_DELAY = 30e-9
+# strobe Q 4 ns before the next 25 MHz edge, since under a burst at ss_cold
+# the rail's dip stretches clock-to-output to about 32 ns
+SAMPLE_DELAY = 36e-9
 # the counter corrects any state within ten clocks
 FIRST_CHECKED_EDGE = 10
 
@@ -21,6 +23,8 @@ def main():
     time, (clock, q, vout, load) = wrdata.read(folder / "switching.dat", 4)
 
     edges = crossings(time, clock, RAIL / 2)
+    if edges.size < FIRST_CHECKED_EDGE + 20:
+        raise DataError(f"switching: {edges.size} clock edges, too few to check the pattern")
     settled = edges[edges >= SETTLE]
     if settled.size < 10:
         raise DataError(f"switching: {settled.size} clock edges after {SETTLE * 1e6:g} us, too few to average over")
@@ -32,6 +36,7 @@ def main():
     print(f"rail_error_mv = {abs(rail - RAIL) * 1e3:.3f}")
     print(f"domain_errors = {pattern.errors(bits)}")
     print(f"rail_min_v = {vout[time >= edges[0]].min():.4f}")
+    print(f"load_ma = {average(time, load, settled[0], settled[-1]) * 1e3:.3f}")
     print(f"burst_charge_pc = {burst_charge(time, load, settled) * 1e12:.2f}")
 
 

@@ -14,7 +14,8 @@ RAIL = 1.0
 FREQUENCY = 10e3
 SETTLE = 10e-6
 PERIODS = 2
-SAMPLE_DELAY = 30e-9
+# same strobe as the 25 MHz switching bench
+SAMPLE_DELAY = 36e-9
 # the counter corrects any state within ten clocks
 FIRST_CHECKED_EDGE = 10
 
@@ -26,9 +27,11 @@ def main():
     supply = abs(tone(time, vdd, FREQUENCY, SETTLE, PERIODS))
     rail = abs(tone(time, vout, FREQUENCY, SETTLE, PERIODS))
     if rail == 0:
-        raise DataError("switching_10k: no tone at all on the rail, so the record is not a simulation's")
+        raise DataError("switching_10k: no 10 kHz tone at all on the rail, so the rejection is undefined")
 
     edges = crossings(time, clock, RAIL / 2)
+    if edges.size < FIRST_CHECKED_EDGE + 20:
+        raise DataError(f"switching_10k: {edges.size} clock edges, too few to check the pattern")
     instants = edges[FIRST_CHECKED_EDGE:] + SAMPLE_DELAY
     bits = pattern.sample(time, q, instants[instants <= time[-1]], 0.3 * RAIL, 0.7 * RAIL)
 

@@ -30,7 +30,7 @@ Iswitch 0 iswitch 700u
 .control
 set num_threads=1
 save v(clock) v(q) v(vdd) v(vout)
-tran 1n 210u
+tran 5n 210u
 wrdata switching_10k.dat v(clock) v(q) v(vdd) v(vout)
 .endc
 

@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while the regulator was designed, with its cause
+and the fix that was kept. Figures are from schematic runs at the corner named.
+
+OTA gain short of its budget
+----------------------------
+
+The plan budgets gm1/(gds1 + gds4) of at least 50 dB. With the pair and the
+mirror at L = 8 um the loop gain at 100 Hz is 46.0 dB at ff_hot and 47.8 dB at
+tt (loop bench, schematic). The nfet_01v8 pair tops out near an intrinsic
+gain of 350 at L = 8 um, because in weak inversion its gds follows gm through
+drain-induced barrier lowering, so longer or wider devices gain little. No
+cascode is allowed in the five-transistor OTA. The rejection rows still hold
+(psrr_10k at least 46.8 dB at the three corners), so the shortfall is recorded
+here and in the design review rather than fixed.
+
+Mirror diode left the pair no headroom
+--------------------------------------
+
+A pfet_01v8 mirror at L = 8 um needs about 1.4 V of source-gate voltage at
+10 uA, which leaves the pair's drains below its tail node at 1.7 V. The mirror
+is pfet_01v8_lvt, whose diode sits near 0.9 V below VDD.
+
+Tail in triode
+--------------
+
+The first unit sink (nfet_01v8, W = 2 um, L = 2 um, 10 uA) has a saturation
+voltage near 0.31 V, while the tail node sits at 0.29 to 0.33 V. The unit is
+now W = 8 um, with a saturation voltage near 0.17 V, and the generator's diode
+and its mirror copy were widened in the same ratio.
+
+Phase margin with the largest domain capacitance
+------------------------------------------------
+
+With a 40 uA tail and 45 pF of Cc, 218 pF of domain capacitance and no load
+left 51 to 53 degrees at the three corners (scratch loop runs). The tail was
+halved to 20 uA, which keeps the OTA's gain in weak inversion and halves gm1,
+Cc went to 34.5 pF and the bleeder to 16 unit sinks. The worst margin is now
+55.5 degrees at ff_hot.
+
+Follower pole hidden by peaking
+-------------------------------
+
+At 4 mA the rail's response to the follower's gate peaks above its pole, so a
+3 dB criterion found no pole within the sweep. The pole is taken where the
+response lags 45 degrees.
+
+Widths five times too large from the gm/ID lookup
+-------------------------------------------------
+
+The lookup divided per-micrometre values by the reference width a second time
+and gave W = 60.9 um where 12.2 um was right. A direct operating point of one
+device caught it. Tables hold per-micrometre values only, and the width test
+against an analytic device law catches a factor of two.
+
+Fingers narrower than the table's reference width
+-------------------------------------------------
+
+The kit's models are binned in W, so sizing from 5 um tables with 3.5 um
+fingers put the current 3 to 8 % low on nfet_01v8. Devices are drawn in
+fingers of the table's reference width where the current matters, or checked
+with a direct operating point.
+
+Beta multiplier moved with the supply
+-------------------------------------
+
+A beta multiplier built on the NMOS side moved its unit current by 10 to
+15 %/V, since nfet_01v8 in weak inversion at L = 2 um loses about 16 %/V to
+its drain voltage. The 1:8 pair is on the PMOS side, the NMOS diode is the
+unit sink itself, and its copy is a long-L mirror. In a scratch run of the
+generator with W = 2 um units the unit current then moved by 2.1 %/V at tt.
+
+Start-up sense fooled by a fast ramp
+------------------------------------
+
+A 10 us ramp couples through the large PMOS drains and holds VBN near 0.54 V
+with about 40 nA flowing, which the VBN-sensing inverter reads as running, so
+start-up waited until VDD reached 1.59 V at ss_cold. A narrow, long pull-down
+in the sense inverter moves the threshold. The current is still within 5 %
+before the ramp ends, at every corner.
