@@ -1,6 +1,6 @@
 khoquietrail dc: rail over load
-.include ip/khoquietrail.spice
-.include benches/fixture.spice
+.include ../ip/khoquietrail.spice
+.include fixture.spice
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 0.5

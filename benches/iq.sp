@@ -1,6 +1,6 @@
 khoquietrail iq: supply current after power-up, domain idle, no load
-.include ip/khoquietrail.spice
-.include benches/fixture.spice
+.include ../ip/khoquietrail.spice
+.include fixture.spice
 
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 0.5

@@ -1,6 +1,6 @@
 khoquietrail loop: loop gain opened at fb, no load and 4 ma, without and with the largest domain capacitance
-.include ip/khoquietrail.spice
-.include benches/fixture.spice
+.include ../ip/khoquietrail.spice
+.include fixture.spice
 
 Vclock clocksource 0 0
 Rclock clocksource clk 1k

@@ -1,6 +1,6 @@
 khoquietrail psrr: supply rejection at 4 ma
-.include ip/khoquietrail.spice
-.include benches/fixture.spice
+.include ../ip/khoquietrail.spice
+.include fixture.spice
 
 Vsupply supply 0 {vdd} ac 1
 Rsupply supply vdd 0.5

@@ -1,6 +1,6 @@
 khoquietrail startup: 10 us supply ramp from 0 v, no load, without and with the largest domain capacitance
-.include ip/khoquietrail.spice
-.include benches/fixture.spice
+.include ../ip/khoquietrail.spice
+.include fixture.spice
 
 Vclock clocksource 0 0
 Rclock clocksource clk 1k

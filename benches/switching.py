@@ -20,7 +20,7 @@ FIRST_CHECKED_EDGE = 10
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    time, (clock, q, vout, load) = wrdata.read(folder / "switching.dat", 4)
+    time, (clock, *traces) = wrdata.read(folder / "switching.dat", 7)
 
     edges = crossings(time, clock, RAIL / 2)
     if edges.size < FIRST_CHECKED_EDGE + 20:
@@ -28,16 +28,18 @@ def main():
     settled = edges[edges >= SETTLE]
     if settled.size < 10:
         raise DataError(f"switching: {settled.size} clock edges after {SETTLE * 1e6:g} us, too few to average over")
-    rail = average(time, vout, settled[0], settled[-1])
-
     instants = edges[FIRST_CHECKED_EDGE:] + SAMPLE_DELAY
-    bits = pattern.sample(time, q, instants[instants <= time[-1]], 0.3 * RAIL, 0.7 * RAIL)
+    instants = instants[instants <= time[-1]]
 
-    print(f"rail_error_mv = {abs(rail - RAIL) * 1e3:.3f}")
-    print(f"domain_errors = {pattern.errors(bits)}")
-    print(f"rail_min_v = {vout[time >= edges[0]].min():.4f}")
-    print(f"load_ma = {average(time, load, settled[0], settled[-1]) * 1e3:.3f}")
-    print(f"burst_charge_pc = {burst_charge(time, load, settled) * 1e12:.2f}")
+    # the heavy burst first, then the light one
+    for q, vout, load in (traces[0:3], traces[3:6]):
+        rail = average(time, vout, settled[0], settled[-1])
+        bits = pattern.sample(time, q, instants, 0.3 * RAIL, 0.7 * RAIL)
+        print(f"rail_error_mv = {abs(rail - RAIL) * 1e3:.3f}")
+        print(f"domain_errors = {pattern.errors(bits)}")
+        print(f"rail_min_v = {vout[time >= edges[0]].min():.4f}")
+        print(f"load_ma = {average(time, load, settled[0], settled[-1]) * 1e3:.3f}")
+        print(f"burst_charge_pc = {burst_charge(time, load, settled) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

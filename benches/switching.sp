@@ -1,4 +1,4 @@
-khoquietrail under the clocked domain at 25 MHz, 4 mA in bursts
+khoquietrail under the clocked domain at 25 MHz, 4 mA in bursts of two sizes
 
 .include ../ip/khoquietrail.spice
 .include fixture.spice
@@ -26,11 +26,19 @@ Xsink load 0 isteady iswitch step sink
 Isteady 0 isteady 50u
 Iswitch 0 iswitch 700u
 
+* a second regulator with half the burst, 2.25 mA steady and 3.5 mA while the clock is high
+Xdutlight vdd 0 vref voutlight khoquietrail
+Xdomainlight voutlight 0 clock qlight domain
+Vloadlight voutlight loadlight 0
+Xsinklight loadlight 0 isteadylight iswitchlight step sink
+Isteadylight 0 isteadylight 225u
+Iswitchlight 0 iswitchlight 350u
+
 .control
 set num_threads=1
-save v(clock) v(q) v(vout) i(vload)
+save v(clock) v(q) v(vout) i(vload) v(qlight) v(voutlight) i(vloadlight)
 tran 0.5n 10u
-wrdata switching.dat v(clock) v(q) v(vout) i(vload)
+wrdata switching.dat v(clock) v(q) v(vout) i(vload) v(qlight) v(voutlight) i(vloadlight)
 .endc
 
 .end

@@ -23,9 +23,9 @@ the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
        39.7 dB.
      - high
      - Long L on both the pair (8 um) and the mirror (8 um), and an lvt mirror
-       that leaves at least 0.25 V across M4 at ss_cold. The OTA reaches 45 to
-       48 dB, short of the 50 dB budget (see the failure notes), and the
-       rejection rows still hold.
+       that leaves at least 0.25 V across M4 at ss_cold. The loop gain at
+       100 Hz is 46.0 to 48.1 dB over the three corners, short of the 50 dB
+       budget (see the failure notes), and the rejection rows still hold.
      - rows psrr_10k and psrr_100k at three corners; the loop bench prints the
        low-frequency loop gain
    * - R2
@@ -90,8 +90,10 @@ the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
        switching rows drew it steadily.
      - high
      - The sink's switch follows the domain clock, so the load comes in
-       bursts, and the switching bench prints the lowest rail voltage. The
-       largest charge per clock edge is stated in the port table.
+       bursts, and the switching bench prints the lowest rail voltage. It
+       runs bursts of 145 pC and of 76 pC a clock edge, and the port table
+       states the largest charge that works at the three corners. The 145 pC
+       case miscounts at ss_cold and is listed as open.
      - rows main_rail and main_domain; figure switching.rail_min_v
    * - B2
      - The domain's capacitance had no limit, and 500 pF with no load leaves

@@ -80,3 +80,39 @@ with about 40 nA flowing, which the VBN-sensing inverter reads as running, so
 start-up waited until VDD reached 1.59 V at ss_cold. A narrow, long pull-down
 in the sense inverter moves the threshold. The current is still within 5 %
 before the ramp ends, at every corner.
+
+Domain miscounts under heavy bursts at ss_cold
+----------------------------------------------
+
+With 0.5 mA steady and 7 mA while the clock is high (145 pC a clock edge at
+25 MHz) the follower's gate-source voltage swings the rail from 0.94 V to
+1.08 V at every edge. At ss and -10 C the kit's flip-flop slows from about
+13 ns clock-to-output at 1.00 V to about 32 ns at 0.94 V, so the bench's
+counter slips (116 pattern errors in the switching bench at ss_cold). The
+swing is set by the follower's subthreshold slope across a 15:1 current step
+and is not reduced by a wider device or more bypass capacitance. The
+switching bench keeps this case, and runs a second regulator with half the
+burst (2.25 mA steady and 3.5 mA while the clock is high, 76 pC an edge),
+which counts without error at the three corners. The port table states the
+smaller charge as the verified limit, and main_domain stays open at ss_cold.
+A scratch run of the heavy case at 12.5 MHz counted without error.
+
+Pattern strobe too early
+------------------------
+
+At 30 ns after the clock edge the bench caught Q in mid-transition at ss_cold.
+The bench strobes Q 36 ns after each edge, 4 ns before the next one.
+
+Load mirror drew too much
+-------------------------
+
+A plain mirror at L = 1 um drew 1.7 to 1.9 % too much at 1.0 V because of its
+drain-voltage mismatch. The steady branch is a self-cascode with the upper
+device four times wider, which brings the error under 1 %.
+
+No model for very wide devices
+------------------------------
+
+A single nfet_01v8 instance of 2 to 4 mm gave "could not find a valid
+modelname". The sink's devices stay at or below 1000 um an instance, in 5 um
+fingers.

@@ -1,5 +1,3 @@
-* beta-multiplier current reference with start-up, VBN for the unit sinks
-
 .subckt bias VDD VSS VBN
 
 * pmos pair, 1 : 8

@@ -1,5 +1,3 @@
-"""Live operating points that ngspice prints, and the checks that hold a transient to one."""
-
 import math
 import re
 from pathlib import Path

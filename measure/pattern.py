@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.wrdata import DataError
+from measure.wrdata import DataError, record
 
 # Q of a five-bit johnson counter, one full cycle
 JOHNSON = (1, 1, 1, 1, 1, 0, 0, 0, 0, 0)
@@ -8,15 +8,8 @@ JOHNSON = (1, 1, 1, 1, 1, 0, 0, 0, 0, 0)
 
 def sample(time, signal, instants, low, high):
     """Logic levels at `instants`: 1 above `high`, 0 below `low`, None in between."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
+    time, signal = record(time, signal, "pattern")
     instants = np.asarray(instants, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise DataError("pattern: time and signal must be equal 1-d arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise DataError("pattern: samples that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise DataError("pattern: time does not increase")
     if not low < high:
         raise DataError(f"pattern: the low threshold {low} is not below the high one {high}")
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):

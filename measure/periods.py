@@ -1,18 +1,11 @@
 import numpy as np
 
-from measure.wrdata import DataError
+from measure.wrdata import DataError, record
 
 
 def average(time, signal, begin, end):
     """Mean of the piecewise-linear `signal` from `begin` to `end`."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise DataError("average: time and signal must be equal 1-d arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise DataError("average: samples that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise DataError("average: time does not increase")
+    time, signal = record(time, signal, "average")
     if not time[0] <= begin < end <= time[-1]:
         raise DataError(f"average: the window {begin:.6g} to {end:.6g} s is not inside the record {time[0]:.6g} to {time[-1]:.6g} s")
     inside = (time > begin) & (time < end)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.wrdata import DataError
+from measure.wrdata import DataError, record
 
 
 def settle_time(time, signal, final, band, start):
@@ -9,14 +9,7 @@ def settle_time(time, signal, final, band, start):
     The crossing back into the band is interpolated between samples.  A signal
     that is already inside at `start` and stays there gives zero.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise DataError("settle: time and signal must be equal 1-d arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise DataError("settle: samples that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise DataError("settle: time does not increase")
+    time, signal = record(time, signal, "settle")
     if not band > 0:
         raise DataError(f"settle: band must be positive, got {band}")
     if not time[0] <= start <= time[-1]:

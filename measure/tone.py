@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.wrdata import DataError
+from measure.wrdata import DataError, record
 
 POINTS = 2**18
 
@@ -13,14 +13,7 @@ def tone(time, signal, frequency, start, periods, points=POINTS):
     of a cosine that starts at `start`.  A power of two for `points` keeps every
     harmonic of a clock that divides the window away from the tone's bin.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise DataError("tone: time and signal must be equal 1-d arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise DataError("tone: samples that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise DataError("tone: time does not increase")
+    time, signal = record(time, signal, "tone")
     if not frequency > 0:
         raise DataError(f"tone: frequency must be positive, got {frequency}")
     if periods != int(periods) or periods < 1:

@@ -1,5 +1,3 @@
-"""Reader for the text tables that ngspice's wrdata writes."""
-
 import math
 from pathlib import Path
 
@@ -57,3 +55,16 @@ def _table(path):
     if len(rows) < 2:
         raise DataError(f"{path}: fewer than two rows of data")
     return np.array(rows)
+
+
+def record(time, signal, what):
+    """`time` and `signal` as float arrays, checked as one transient record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise DataError(f"{what}: time and signal must be equal 1-d arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise DataError(f"{what}: samples that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise DataError(f"{what}: time does not increase")
+    return time, signal
