@@ -14,7 +14,7 @@ xp_ratio7 VBN pgate degen VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11
 xp_ratio8 VBN pgate degen VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * r_set, three stripes
-* 34.5 squares set the unit sink to 10 uA at vds = 0.25 V at tt. The stripes lie on an n-well
+* 34.5 squares set the unit sink near 11 uA at tt. The stripes lie on an n-well
 * tied to VDD, so their capacitance follows the supply.
 xr_set1 VDD link1 VDD sky130_fd_pr__res_high_po w=1.41 l=11.5
 xr_set2 link1 link2 VDD sky130_fd_pr__res_high_po w=1.41 l=11.5
@@ -23,8 +23,8 @@ xr_set3 link2 degen VDD sky130_fd_pr__res_high_po w=1.41 l=11.5
 * nmos mirror
 * the diode is exactly the unit sink, so every sink on VBN copies it one to one
 xn_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* l = 8 because its drain follows VDD, which halves the supply sensitivity of a 2/2 copy;
-* w = 6 brings its current back near the diode's
+* l = 8 because its drain follows VDD, which halves the supply sensitivity of a short copy;
+* w = 24 brings its current back near the diode's
 xn_mirror pgate VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * start-up

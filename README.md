@@ -32,7 +32,39 @@ The OTA compares VREF with the rail, sensed at the bypass array through FB, and 
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, no layout extracted), from one run of `signoff run signoff/khoquietrail.toml`. The bench that makes each figure is named in the second column. Mismatch rows take 30 fixed-seed samples at each corner and supply.
 
-RESULTS_TABLE
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| vout_high, output over load 0 to 4 mA, VDD 1.7 and 1.95 V, mismatch | dc | at most 1.025 V | 1.0020 | 1.0014 | 1.0028 |
+| vout_low, same sweep | dc | at least 0.975 V | 0.9990 | 0.9982 | 0.9998 |
+| phase_margin, worst of no load and 4 mA, no and 200 pF domain capacitance | loop | at least 50 deg | 58.5 | 61.3 | 55.5 |
+| psrr_10k, 4 mA | psrr | at least 40 dB | 47.8 | 46.8 | 48.7 |
+| psrr_100k, 4 mA | psrr | at least 20 dB | 38.1 | 36.6 | 39.5 |
+| undershoot, 0.5 to 4 mA in 1 ns | step | at most 180 mV | 96.9 | 89.0 | 109.3 |
+| recovery to within 10 mV | step | at most 3 us | 0.44 | 0.53 | 0.36 |
+| startup, from the start of a 10 us ramp | startup | at most 30 us | 8.2 | 9.6 | 6.4 |
+| bias_start, after 10 us and 1 ms ramps | bias | at most 10 us | 0 | 0 | 0 |
+| iq, no load, domain idle | iq | at most 260 uA, tt only | 229.5 | | |
+| main_rejection_10k, domain clocked at 5 MHz | switching_10k | at least 40 dB, tt only | 47.0 | | |
+| main_rail, domain clocked at 25 MHz | switching | at most 25 mV | 0.58 | 1.65 | 1.28 |
+| main_domain, pattern errors | switching | 0 | 0 | 116 (145 pC bursts), 0 (76 pC) | 0 |
+| burst_rail, lowest rail under bursts (a row of the project's own) | switching | at least 0.82 V | 0.849 | 0.859 | 0.831 |
+| model_agreement, model_rejection_10k, model_psrr_1m | model | | not built yet | | |
+
+Other figures of the same run:
+
+| Figure | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| loop gain at 100 Hz, no load | loop | 47.8 dB | 47.4 dB | 46.0 dB |
+| unity-gain frequency, no load, no domain capacitance | loop | 0.77 MHz | 0.63 MHz | 0.92 MHz |
+| follower pole, no load, no and 200 pF domain capacitance | loop | 3.7, 2.0 MHz | 3.3, 1.8 MHz | 4.3, 2.4 MHz |
+| supply rejection at 1 MHz, 4 mA | psrr | 21.3 dB | 21.1 dB | 21.7 dB |
+| mean load of the switching bench | switching | 4.17 mA | 4.14 mA | 4.20 mA |
+
+![Supply rejection](doc/img/psrr.png) ![Loop gain](doc/img/loop.png)
+
+![Load step](doc/img/step.png) ![Start-up](doc/img/startup.png)
+
+The plots come from the same run, through `make plots`.
 
 The switching bench runs two regulators under the same 25 MHz clock, one with bursts of 145 pC a clock edge and one with 76 pC. The heavy case miscounts at ss_cold, which keeps main_domain open (see `signoff/pending` and doc/failures.rst).
 
