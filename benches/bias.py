@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import liveop, wrdata
+from measure import liveop, post, wrdata
 
 # tail (2) and bleeder (16) replicas on VBN
 UNITS = 18
@@ -20,10 +20,7 @@ BAND = 0.05
 RAMPS = (("ramp_10u.txt", 10e-6, "10 us ramp"), ("ramp_1m.txt", 1e-3, "1 ms ramp"))
 
 
-def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise wrdata.DataError("SIGNOFF_DIR is not set, so there is no run to read")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def main(folder):
     corner = os.environ.get("SIGNOFF_CORNER")
     if corner not in WINDOWS:
         raise liveop.BudgetError(f"no unit-current window for corner {corner!r}")
@@ -41,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wrdata.DataError, liveop.BudgetError) as error:
-        print(f"bias: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.main(main, "bias")

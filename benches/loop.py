@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,19 +5,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import wrdata  # noqa: E402
-from measure.liveop import check_live, read_print  # noqa: E402
-from measure.phase import phase_margin, pole_frequency  # noqa: E402
+from measure import post, wrdata
+from measure.liveop import check_live, read_print
+from measure.phase import phase_margin, pole_frequency
 
 
 NAMES = ["rail_none", "rail_max", "supply_none", "supply_max"]
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     for load in ("0ma", "4ma"):
-        live = read_print(run / f"live_{load}.txt", NAMES)
-        freq, traces = wrdata.complex_columns(run / f"loop_{load}.txt", 8)
+        live = read_print(folder / f"live_{load}.txt", NAMES)
+        freq, traces = wrdata.complex_columns(folder / f"loop_{load}.txt", 8)
         for index, domain in enumerate(("none", "max")):
             check_live(live[f"rail_{domain}"], live[f"supply_{domain}"], f"{load}, domain capacitance {domain}")
             injected, sensed, rail, gate = traces[4 * index: 4 * index + 4]
@@ -32,7 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        sys.exit(f"loop: {error}")
+    post.main(main, "loop")

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,9 +5,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import wrdata  # noqa: E402
-from measure.liveop import check_live, read_print  # noqa: E402
-from measure.settle import settle_time  # noqa: E402
+from measure import post, wrdata
+from measure.liveop import check_live, read_print
+from measure.settle import settle_time
 
 BAND = 0.020
 END_WINDOW = 5e-6
@@ -17,10 +16,9 @@ END_WINDOW = 5e-6
 NAMES = ["rail_none", "rail_max", "supply_none", "supply_max"]
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    live = read_print(run / "live.txt", NAMES)
-    time, traces = wrdata.read(run / "startup.txt", 4)
+def main(folder):
+    live = read_print(folder / "live.txt", NAMES)
+    time, traces = wrdata.read(folder / "startup.txt", 4)
     end = time >= time[-1] - END_WINDOW
     for index, domain in enumerate(("none", "max")):
         rail, supply = traces[2 * index], traces[2 * index + 1]
@@ -32,7 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError) as error:
-        sys.exit(f"startup: {error}")
+    post.main(main, "startup")

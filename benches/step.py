@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from measure import wrdata
+from measure import post, wrdata
 from measure.edges import crossings
 from measure.periods import average
 from measure.settle import settle_time
@@ -36,8 +35,7 @@ def figures(time, step, vout):
     return max(undershoot, 0.0), recovery, max(overshoot, 0.0)
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+def main(folder):
     time, (step, vout, voutcap) = wrdata.read(folder / "step.dat", 3)
     for label, rail in (("domain alone", vout), ("with domain capacitance", voutcap)):
         undershoot, recovery, overshoot = figures(time, step, rail)
@@ -48,7 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except DataError as error:
-        sys.exit(f"step: {error}")
+    post.main(main, "step")

@@ -1,10 +1,9 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import pattern, wrdata
+from measure import pattern, post, wrdata
 from measure.edges import crossings
 from measure.periods import average, burst_charge
 from measure.wrdata import DataError
@@ -18,8 +17,7 @@ SAMPLE_DELAY = 36e-9
 FIRST_CHECKED_EDGE = 10
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+def main(folder):
     time, (clock, *traces) = wrdata.read(folder / "switching.dat", 7)
 
     edges = crossings(time, clock, RAIL / 2)
@@ -43,7 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except DataError as error:
-        sys.exit(f"switching: {error}")
+    post.main(main, "switching")

@@ -1,11 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import pattern, wrdata
+from measure import pattern, post, wrdata
 from measure.edges import crossings
 from measure.tone import tone
 from measure.wrdata import DataError
@@ -20,8 +19,7 @@ SAMPLE_DELAY = 36e-9
 FIRST_CHECKED_EDGE = 10
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+def main(folder):
     time, (clock, q, vdd, vout) = wrdata.read(folder / "switching_10k.dat", 4)
 
     supply = abs(tone(time, vdd, FREQUENCY, SETTLE, PERIODS))
@@ -42,7 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except DataError as error:
-        sys.exit(f"switching_10k: {error}")
+    post.main(main, "switching_10k")

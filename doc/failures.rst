@@ -94,7 +94,8 @@ and is not reduced by a wider device or more bypass capacitance. The
 switching bench keeps this case, and runs a second regulator with half the
 burst (2.25 mA steady and 3.5 mA while the clock is high, 76 pC an edge),
 which counts without error at the three corners. The port table states the
-smaller charge as the verified limit, and main_domain stays open at ss_cold.
+smaller charge as the limit, since the bench meets it at the three corners,
+and main_domain stays open at ss_cold.
 A scratch run of the heavy case at 12.5 MHz counted without error.
 
 Pattern strobe too early

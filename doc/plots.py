@@ -58,28 +58,25 @@ def loop(runs, out):
     figure.savefig(out / "loop.png", dpi=110)
 
 
-def step(runs, out):
+def transient(runs, out, bench, record, columns, title):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        time, (_, rail, _) = wrdata.read(run_folder(runs, "step", corner) / "step.dat", 3)
+        time, traces = wrdata.read(run_folder(runs, bench, corner) / record, columns)
+        rail = traces[1] if bench == "step" else traces[0]
         axes.plot(time * 1e6, rail, label=corner, linewidth=0.9)
-    axes.set(xlabel="time (us)", ylabel="rail (V)", title="0.5 to 4 mA load step, schematic")
+    axes.set(xlabel="time (us)", ylabel="rail (V)", title=title)
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
-    figure.savefig(out / "step.png", dpi=110)
+    figure.savefig(out / f"{bench}.png", dpi=110)
+
+
+def step(runs, out):
+    transient(runs, out, "step", "step.dat", 3, "0.5 to 4 mA load step, schematic")
 
 
 def startup(runs, out):
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        time, (rail, _, _, _) = wrdata.read(run_folder(runs, "startup", corner) / "startup.txt", 4)
-        axes.plot(time * 1e6, rail, label=corner, linewidth=0.9)
-    axes.set(xlabel="time (us)", ylabel="rail (V)", title="Start-up, 10 us supply ramp, schematic")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "startup.png", dpi=110)
+    transient(runs, out, "startup", "startup.txt", 4, "Start-up, 10 us supply ramp, schematic")
 
 
 def main():

@@ -79,7 +79,7 @@ The main figure, main_rejection_10k, is measured at typical only, from a 210 us 
 | VREF | input | 1.00 V | from the chip's reference, quiet, through up to 10 kOhm |
 | VOUT | output | 1.00 V | 0 to 4 mA mean external load, plus the domain's own current |
 
-The rail's load must also keep to these limits, which the benches verify at the three corners.
+The load on the rail must also keep to the limits below, which the benches meet at the three corners.
 
 | Load limit | Value | Bench |
 |---|---|---|
