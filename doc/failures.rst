@@ -71,6 +71,9 @@ A beta multiplier built on the NMOS side moved its unit current by 10 to
 its drain voltage. The 1:8 pair is on the PMOS side, the NMOS diode is the
 unit sink itself, and its copy is a long-L mirror. In a scratch run of the
 generator with W = 2 um units the unit current then moved by 2.1 %/V at tt.
+With the product's W = 8 um unit, a scratch dc sweep of the generator at tt
+into one unit copy held at 0.5 V moved it from 11.31 to 11.37 uA between
+1.7 and 1.9 V, 2.6 %/V.
 
 Start-up sense fooled by a fast ramp
 ------------------------------------
