@@ -52,7 +52,11 @@ the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
      - A bleeder mirrored from the beta multiplier falls to about 75 uA at
        ss_cold, and the follower pole with it.
      - high
-     - Bleeder of 16 unit sinks (160 uA at tt), M5 of 500 um.
+     - Bleeder of 16 unit sinks, M5 of 500 um. The bleeder is near 190 uA
+       at tt and 175 uA at ss_cold, above the review's 130 uA, so that the
+       follower pole keeps 55 degrees of margin with 200 pF of domain
+       capacitance and no load (scratch op of the generator into 16 unit
+       copies at 1.0 V).
      - row phase_margin at three corners; the loop bench prints the follower
        pole at each load
    * - R6

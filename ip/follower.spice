@@ -14,7 +14,7 @@ XM5H VDD GATE VOUT VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.5 nf=1 ad=20 as=20 p
 XM5I VDD GATE VOUT VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.5 nf=1 ad=20 as=20 pd=100.8 ps=100.8
 XM5J VDD GATE VOUT VSS sky130_fd_pr__nfet_03v3_nvt W=50 L=0.5 nf=1 ad=20 as=20 pd=100.8 ps=100.8
 
-* bleeder, sixteen unit sinks, near 190 ua at tt and 150 ua at ss_cold
+* bleeder, sixteen unit sinks, near 190 ua at tt, 175 ua at ss_cold, 205 ua at ff_hot
 * at least 100 ua at every corner keeps gm5, and the follower pole, up with no load
 XM7A VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7B VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
