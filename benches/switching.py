@@ -10,29 +10,20 @@ from measure.wrdata import DataError
 
 RAIL = 1.0
 SETTLE = 5e-6
-# strobe Q 4 ns before the next 25 MHz edge, since under a burst at ss_cold
-# the rail's dip stretches clock-to-output to about 32 ns
-SAMPLE_DELAY = 36e-9
-# the counter corrects any state within ten clocks
-FIRST_CHECKED_EDGE = 10
 
 
 def main(folder):
     time, (clock, *traces) = wrdata.read(folder / "switching.dat", 7)
 
     edges = crossings(time, clock, RAIL / 2)
-    if edges.size < FIRST_CHECKED_EDGE + 20:
-        raise DataError(f"switching: {edges.size} clock edges, too few to check the pattern")
     settled = edges[edges >= SETTLE]
     if settled.size < 10:
         raise DataError(f"switching: {settled.size} clock edges after {SETTLE * 1e6:g} us, too few to average over")
-    instants = edges[FIRST_CHECKED_EDGE:] + SAMPLE_DELAY
-    instants = instants[instants <= time[-1]]
 
     # the heavy burst first, then the light one
     for q, vout, load in (traces[0:3], traces[3:6]):
         rail = average(time, vout, settled[0], settled[-1])
-        bits = pattern.sample(time, q, instants, 0.3 * RAIL, 0.7 * RAIL)
+        bits = pattern.strobe(time, clock, q, RAIL)
         print(f"rail_error_mv = {abs(rail - RAIL) * 1e3:.3f}")
         print(f"domain_errors = {pattern.errors(bits)}")
         print(f"rail_min_v = {vout[time >= edges[0]].min():.4f}")

@@ -1,9 +1,15 @@
 import numpy as np
 
+from measure.edges import crossings
 from measure.wrdata import DataError, record
 
 # Q of a five-bit johnson counter, one full cycle
 JOHNSON = (1, 1, 1, 1, 1, 0, 0, 0, 0, 0)
+# Q is read 4 ns before the next 25 MHz edge, since under a burst at ss_cold
+# the rail's dip stretches clock-to-output to about 32 ns
+STROBE_DELAY = 36e-9
+# the counter corrects any state within ten clocks
+FIRST_CHECKED_EDGE = 10
 
 
 def sample(time, signal, instants, low, high):
@@ -35,3 +41,17 @@ def errors(bits, pattern=JOHNSON):
     length = len(pattern)
     return min(sum(bit != pattern[(index + shift) % length] for index, bit in enumerate(bits))
                for shift in range(length))
+
+
+def strobe(time, clock, q, rail, delay=STROBE_DELAY, skip=FIRST_CHECKED_EDGE):
+    """Q's logic levels `delay` after each rising clock edge, from edge `skip` on.
+
+    The clock and Q swing to `rail`; the clock's edges are taken at half of
+    it, Q's levels at 30 and 70 % of it.  Fewer edges than `skip` and two
+    repeats of the counter's cycle fail.
+    """
+    edges = crossings(time, clock, rail / 2)
+    if edges.size < skip + 2 * len(JOHNSON):
+        raise DataError(f"pattern: {edges.size} clock edges, too few to check the pattern")
+    instants = edges[skip:] + delay
+    return sample(time, q, instants[instants <= time[-1]], 0.3 * rail, 0.7 * rail)

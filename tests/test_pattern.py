@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.pattern import JOHNSON, errors, sample
+from measure.pattern import JOHNSON, errors, sample, strobe
 from measure.wrdata import DataError
 
 
@@ -81,3 +81,39 @@ def test_swapped_thresholds_fail():
 def test_garbled_record_fails(time, signal):
     with pytest.raises(DataError):
         sample(time, signal, [0.5], 0.3, 0.7)
+
+
+PERIOD = 40e-9
+
+
+def counter(cycles, change=10e-9, rail=1.0):
+    """A 25 MHz clock (high for the first half of each period) and a Q that
+    takes the counter's next bit `change` after each rising edge."""
+    time = np.arange(0.0, cycles * PERIOD, 0.5e-9)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < PERIOD / 2, rail, 0.0)
+    clock[0] = 0.0
+    index = np.floor(time / PERIOD).astype(int) - (phase < change)
+    q = rail * np.array([JOHNSON[i % len(JOHNSON)] for i in index])
+    return time, clock, q
+
+
+def test_strobe_reads_q_after_each_rising_edge():
+    time, clock, q = counter(40)
+    bits = strobe(time, clock, q, 1.0)
+    # rising edge k lies at k periods (edge 0 just after the first sample) and
+    # Q holds bit k from 10 ns to 50 ns after it: edges 10 to 39 are read, and
+    # a strobe on the falling edges, or one period late, would read bit k + 1
+    assert bits == [JOHNSON[k % len(JOHNSON)] for k in range(10, 40)]
+    assert errors(bits) == 0
+
+
+def test_strobe_at_half_a_volt_rail():
+    time, clock, q = counter(40, rail=0.5)
+    assert errors(strobe(time, clock, q, 0.5)) == 0
+
+
+def test_strobe_too_few_edges_fails():
+    time, clock, q = counter(25)
+    with pytest.raises(DataError, match="too few"):
+        strobe(time, clock, q, 1.0)
