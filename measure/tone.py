@@ -10,8 +10,11 @@ def tone(time, signal, frequency, start, periods, points=POINTS):
 
     The record is resampled onto `points` uniform instants and its mean removed
     before the single-bin DFT.  The result is the peak amplitude, with the phase
-    of a cosine that starts at `start`.  A power of two for `points` keeps every
-    harmonic of a clock that divides the window away from the tone's bin.
+    of a cosine that starts at `start`.  With a power of two for `points`, the
+    harmonics of a clock of N whole periods in the window alias only onto bins
+    that are multiples of the largest power of two dividing N, so they miss
+    the tone's bin whenever N holds more factors of two than `periods` does
+    (1000 clock periods against 2 tone periods on the switching_10k bench).
     """
     time, signal = record(time, signal, "tone")
     if not frequency > 0:
