@@ -1,17 +1,17 @@
 * clocked domain, a self-correcting five-bit johnson counter, so q repeats 1111100000
 .subckt domain VRAIL VSS CLK Q
-Xclock CLK VSS VSS VRAIL VRAIL clk sky130_fd_sc_hd__clkbuf_4
-Xbit0 clk d0 VSS VSS VRAIL VRAIL q0 q0n sky130_fd_sc_hd__dfxbp_1
-Xbit1 clk q0 VSS VSS VRAIL VRAIL q1 sky130_fd_sc_hd__dfxtp_1
-Xbit2 clk q1 VSS VSS VRAIL VRAIL q2 sky130_fd_sc_hd__dfxtp_1
-Xbit3 clk q2 VSS VSS VRAIL VRAIL q3 sky130_fd_sc_hd__dfxtp_1
-Xbit4 clk q3 VSS VSS VRAIL VRAIL Q sky130_fd_sc_hd__dfxtp_1
+Xclock CLK VSS VSS VRAIL VRAIL tree sky130_fd_sc_hd__clkbuf_4
+Xbit0 tree d0 VSS VSS VRAIL VRAIL q0 q0n sky130_fd_sc_hd__dfxbp_1
+Xbit1 tree q0 VSS VSS VRAIL VRAIL q1 sky130_fd_sc_hd__dfxtp_1
+Xbit2 tree q1 VSS VSS VRAIL VRAIL q2 sky130_fd_sc_hd__dfxtp_1
+Xbit3 tree q2 VSS VSS VRAIL VRAIL q3 sky130_fd_sc_hd__dfxtp_1
+Xbit4 tree q3 VSS VSS VRAIL VRAIL Q sky130_fd_sc_hd__dfxtp_1
 
 * d0 = !(q | q3 & !q0) keeps the ten states of the count and leads every other state into them within ten clocks
 Xcorrect q3 q0n Q VSS VSS VRAIL VRAIL d0 sky130_fd_sc_hd__a21oi_1
 
 * wire loads
-Cclk clk VSS 12f
+Cclk tree VSS 12f
 Cd0 d0 VSS 2f
 Cq0 q0 VSS 3f
 Cq0n q0n VSS 2f
