@@ -1,9 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/khoquietrail.toml
+CONFIGS := signoff/khoquietrail.toml signoff/core.toml
+PYTHON_EXE ?= python3
 JOBS ?= 3
 
-.PHONY: all setup build test tests signoff switching plots clean
+.PHONY: all setup build test tests signoff switching plots clean layout
 
 # main job: the whole regulator under the clocked domain at typical
 all: switching
@@ -11,7 +13,7 @@ all: switching
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: setup build/gmid/stamp ip/bypass.spice
+build: setup build/gmid/stamp ip/bypass.spice layout
 
 build/gmid/stamp: design/gmid_sweep.py design/gmid.py
 	$(PYTHON) design/gmid_sweep.py --out build/gmid --jobs $(JOBS)
@@ -20,6 +22,9 @@ build/gmid/stamp: design/gmid_sweep.py design/gmid.py
 ip/bypass.spice: design/bypass.py
 	$(PYTHON) design/bypass.py --out $@
 
+layout:
+	$(PYTHON) layout/core.py --out build/gds/core.gds
+
 switching: build
 	$(SIGNOFF) sim $(CONFIG) switching --corner tt
 
@@ -27,17 +32,18 @@ tests: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # what .ci/run calls
 test: tests
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # after a whole signoff run
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) layout/plot.py build/gds/core.gds doc/img/core_layout.png
 
 clean:
 	rm -rf build
