@@ -84,22 +84,68 @@ start-up waited until VDD reached 1.59 V at ss_cold. A narrow, long pull-down
 in the sense inverter moves the threshold. The current is still within 5 %
 before the ramp ends, at every corner.
 
-Domain miscounts under heavy bursts at ss_cold
-----------------------------------------------
+Domain miscounts at ss_cold
+---------------------------
 
 With 0.5 mA steady and 7 mA while the clock is high (145 pC a clock edge at
 25 MHz) the follower's gate-source voltage swings the rail from 0.94 V to
-1.08 V at every edge. At ss and -10 C the kit's flip-flop slows from about
-13 ns clock-to-output at 1.00 V to about 32 ns at 0.94 V, so the bench's
-counter slips (116 pattern errors in the switching bench at ss_cold). The
-swing is set by the follower's subthreshold slope across a 15:1 current step
-and is not reduced by a wider device or more bypass capacitance. The
-switching bench keeps this case, and runs a second regulator with half the
-burst (2.25 mA steady and 3.5 mA while the clock is high, 76 pC an edge),
-which counts without error at the three corners. The port table states the
-smaller charge as the limit, since the bench meets it at the three corners,
-and main_domain stays open at ss_cold.
-A scratch run of the heavy case at 12.5 MHz counted without error.
+1.07 V at every edge, and the bench's counter slipped at ss_cold (116 pattern
+errors in the switching bench, schematic) while the 76 pC case counted
+without error.
+
+The load fixture's clock buffer turned out to be shorted. Its output net was
+named ``clk`` and the domain's clock port ``CLK``, and ngspice folds node
+names to lower case, so the flip-flops were clocked straight from the bench's
+50 Ohm source and the buffer fought it. The output net is now ``tree``, and
+tests/test_netlist.py fails on any two node names of one scope in ip/ or
+benches/ that differ only in case. With the buffer in circuit the result
+turned round: at ss_cold the 145 pC case slips only in its first cycles
+(4 pattern errors) and the 76 pC case slips on every count (112 errors, an
+eleven-state cycle). tt and ff_hot count without error.
+
+The cause is the cells' supply, not the regulator's dynamics. The domain
+alone on a stiff rail (an ideal source through 0.1 Ohm, ss_cold, 6 us) does
+not count at all at 0.98, 1.00 and 1.01 V, because the clock buffer's falling
+edge stalls near 0.3 V and the first flip-flop never takes a 0. It counts
+without error at 1.02 V and 1.03 V, with 20.5 and 18.0 ns clock-to-output.
+Even the light case ripples by about 30 mV under its bursts, so a rail that
+never dips below 1.02 V would need a mean near 1.05 V, outside the
+specification's 25 mV band around 1.00 V. The row is out of reach for the
+regulator. The heavy case counts
+because the rail rises to 1.07 V between bursts.
+
+Three attempts were made in the regulator. Each is a scratch run of the
+switching bench at ss_cold on the schematic with its estimated wire loads,
+with the buffer in circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Heavy rail (V)
+     - Light rail (V)
+     - Errors, 145 pC and 76 pC
+   * - none (follower 500 um, bypass 200 pF)
+     - 0.941 to 1.071
+     - 0.972 to 1.033
+     - 4 and 112
+   * - follower 1000 um, twenty fingers
+     - 0.954 to 1.057
+     - 0.978 to 1.025
+     - 1 and 117
+   * - bypass 400 pF, 220 units
+     - 0.950 to 1.056
+     - 0.975 to 1.028
+     - 2 and 115
+   * - both
+     - 0.960 to 1.048
+     - 0.980 to 1.023
+     - 2 and 113
+
+Each attempt narrows the swing, and none lifts the light case, whose rail
+already stays within 25 mV of 1.00 V. None was kept, because each costs area
+(the bypass) or gate charge (the follower) and moves no row. main_domain stays
+open at ss_cold in signoff/pending with its best figure.
 
 Pattern strobe too early
 ------------------------
