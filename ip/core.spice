@@ -25,8 +25,4 @@ XCC15 GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC16 GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC17 GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCC18 GATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-
-* wire loads, vbn runs to the tail and the bleeder row
-CWVBN VBN VSS 40f
-CWGATE GATE VSS 30f
 .ends core

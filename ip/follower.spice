@@ -32,8 +32,4 @@ XM7M VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16
 XM7N VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7O VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7P VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wire loads, the gate strap runs the length of the finger row
-CWGATE GATE VSS 60f
-CWVOUT VOUT VSS 120f
 .ends follower

@@ -23,9 +23,4 @@ XM4B OUT MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=
 * w=8: saturation voltage near 0.17 v under a tail node of 0.29 v at ss_cold
 XM6A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM6B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wire loads
-CWTAIL TAIL VSS 15f
-CWMIR MIR VSS 20f
-CWOUT OUT VSS 25f
 .ends ota
