@@ -1,0 +1,44 @@
+khoquietrail core_psrr: supply rejection of the core alone at 4 ma, 200 pf of mim on its output
+.include ../ip/core.spice
+.include fixture.spice
+
+Vsupply supply 0 {vdd} ac 1
+Rsupply supply vdd 0.5
+Vreference reference 0 1.0
+Rreference reference vref 10k
+Xdut vdd 0 vref vout vout core
+
+* 110 mim units of 1.82 pf
+Xcap vout 0 domaincap
+
+* the sink draws ten times its bench current
+Iload 0 isteady 0.4m
+Iswitch 0 iswitch 0
+Vstep stepsource 0 0
+Rstep stepsource step 1k
+Vmeter vout load 0
+Xsink load 0 isteady iswitch step sink
+
+.control
+set num_threads=1
+
+* live operating point
+* the bounds repeat those of measure/liveop.py, since this bench has no post script.
+* a dead or stuck core ends the run here with a non-zero exit, so no rejection is printed
+op
+let rail = v(vout)
+let idle = (-i(Vsupply) - i(Vmeter)) * 1e6
+echo "rail_v = $&rail"
+echo "idle_ua = $&idle"
+if (abs(rail - 1.0) > 0.025) | (idle < 120) | (idle > 330)
+  echo "core_psrr: operating point at 4 mA is not live"
+  quit 1
+end
+
+* rejection referred to the core's own pins
+ac dec 20 1k 10meg
+let rejection = db(v(vdd)/v(vout))
+meas ac psrr_10k_db find rejection at=10k
+meas ac psrr_100k_db find rejection at=100k
+.endc
+.end
