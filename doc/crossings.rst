@@ -1,0 +1,202 @@
+Crossings
+=========
+
+The regulator is signed off at three corners, each of which ties the supply,
+the temperature and the passives to the process: tt at 1.8 V and 27 C,
+ss_cold at 1.7 V and -10 C with the passives high, and ff_hot at 1.95 V and
+85 C with the passives low. The specification's ranges also allow the
+crossings of those ties. The shortest bench of each block was run once at
+every crossing below, outside CI, and its figures were read against the
+locked rows. Every figure comes from the schematic, that is hand-written SPICE
+with junction areas and without the core's estimated wire loads, and with the
+bias generator whose start-up senses a copy of the unit current. The figures
+have not been repeated on the extracted core.
+
+Crossings run
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 10 10 48
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+     - Reason
+   * - ss_cold_1v95
+     - ss
+     - 1.95 V
+     - -10 C
+     - typical
+     - Slow and cold devices at the top of the supply range, the reverse of
+       ss_cold's low supply.
+   * - ff_hot_1v7
+     - ff
+     - 1.7 V
+     - 85 C
+     - typical
+     - Fast and hot at the low supply, which the specification names.
+   * - ff_cold_1v7
+     - ff
+     - 1.7 V
+     - -10 C
+     - typical
+     - Fast devices with the thresholds of the cold end.
+   * - ss_hot_1v7
+     - ss
+     - 1.7 V
+     - 85 C
+     - typical
+     - Slow devices at the hot end and the low supply.
+   * - ss_cold_low
+     - ss
+     - 1.7 V
+     - -10 C
+     - low
+     - Passives against transistors. The generator's current is high and Cc
+       small, so the unity-gain frequency is highest.
+   * - ff_hot_high
+     - ff
+     - 1.95 V
+     - 85 C
+     - high
+     - Passives against transistors. The generator's current is low for a hot
+       corner and the MIM capacitance largest, so the follower pole is
+       lowest.
+   * - sf_cold_1v7, fs_cold_1v7, sf_hot_1v7, fs_hot_1v7
+     - sf, fs
+     - 1.7 V
+     - -10 C, 85 C
+     - typical
+     - The NMOS pair and the PMOS mirror move apart in threshold, which sets
+       the voltage left across the mirror (Design review, case R1).
+
+Method
+------
+
+The runs were made in a copy of the repository with a folder crossings/ that
+is not part of the project. It holds copies of signoff/khoquietrail.toml and
+signoff/core.toml whose ``include`` names copies of the locked limits with the
+crossings added as ``[[corner]]`` entries. The commands below were run from the
+copy's root at every crossing, with NAME standing for the crossing, and at tt,
+ss_cold and ff_hot for comparison. The dc bench ran without mismatch samples.
+
+The OTA's operating point comes from one more deck in that folder,
+crossings/ota_op.sp. It is the psrr bench's circuit at 4 mA under ``.op``, and
+prints the follower's gate, the voltage across M4 and the saturation voltage
+that the model gives for it, the tail node and the tail's saturation voltage,
+and gm1 / (gds1 + gds4) summed over the fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Command
+   * - dc
+     - ``signoff sim crossings/khoquietrail.toml dc --corner NAME --samples 0 --out build/crossings/dc/NAME``
+   * - loop
+     - ``signoff sim crossings/khoquietrail.toml loop --corner NAME --out build/crossings/loop/NAME``
+   * - psrr
+     - ``signoff sim crossings/khoquietrail.toml psrr --corner NAME --out build/crossings/psrr/NAME``
+   * - step
+     - ``signoff sim crossings/khoquietrail.toml step --corner NAME --out build/crossings/step/NAME``
+   * - core_psrr
+     - ``signoff sim crossings/core.toml core_psrr --corner NAME --schematic --out build/crossings/core_psrr/NAME``
+   * - OTA operating point
+     - ``signoff sim crossings/khoquietrail.toml ota_op --corner NAME --out build/crossings/ota_op/NAME``
+
+Figures
+-------
+
+The output is the lowest and highest rail over 0 to 4 mA at 1.7 V and 1.95 V,
+without mismatch. The phase margin is the worst of no load and 4 mA, each
+without and with 200 pF of domain capacitance, and the undershoot and
+recovery are the worse of the step bench's two regulators.
+
+============ ======= ======== ====== ======== ========= ========== ======== =========
+Crossing     Output  Output   Margin psrr_10k psrr_100k Undershoot Recovery core_psrr
+             low (V) high (V) (deg)  (dB)     (dB)      (mV)       (us)     10k (dB)
+============ ======= ======== ====== ======== ========= ========== ======== =========
+limit        0.975   1.025    50     40       20        180        3        40
+tt           1.0001  1.0007   58.5   47.9     38.2      96.9       0.43     47.9
+ss_cold      0.9990  0.9996   61.3   46.8     36.7      89.0       0.53     46.8
+ff_hot       1.0014  1.0021   55.4   48.7     39.5      109.3      0.36     48.7
+ss_cold_1v95 1.0000  1.0005   59.7   48.0     40.1      82.8       0.39     48.0
+ff_hot_1v7   1.0006  1.0013   57.5   47.6     36.0      116.5      0.50     47.6
+ff_cold_1v7  0.9998  1.0004   58.6   47.4     37.9      87.1       0.41     47.4
+ss_hot_1v7   0.9996  1.0004   58.6   47.2     36.7      117.2      0.50     47.3
+ss_cold_low  0.9989  0.9994   58.0   47.1     39.9      87.4       0.31     47.1
+ff_hot_high  1.0016  1.0024   58.5   48.1     36.1      111.8      0.60     48.1
+sf_cold_1v7  0.9992  0.9997   59.7   47.0     38.1      87.0       0.41     47.0
+fs_cold_1v7  0.9996  1.0002   58.6   47.1     38.1      88.2       0.41     47.1
+sf_hot_1v7   0.9999  1.0007   58.5   47.3     36.4      115.7      0.50     47.3
+fs_hot_1v7   1.0003  1.0010   57.5   47.3     36.4      117.8      0.50     47.3
+============ ======= ======== ====== ======== ========= ========== ======== =========
+
+The OTA's figures follow. The loop bench gives the loop gain at 100 Hz and
+4 mA, the follower pole with no load and 200 pF of domain capacitance, and the
+unity-gain frequency with no load and no domain capacitance. The OTA's gain
+and voltages come from its operating point at 4 mA, and the idle current is
+the core's own supply current in the core_psrr bench.
+
+============ ========= ==== ===== ====== ========= ========= ======== ===== ====
+Crossing     Loop gain OTA  Gate  M4 VSD M4 above  Tail      Follower Unity Idle
+             (dB)      gain (V)   (V)    VDSAT (V) above     pole     gain  (uA)
+                       (dB)                        VDSAT (V) (MHz)    (MHz)
+============ ========= ==== ===== ====== ========= ========= ======== ===== ====
+budget                 50         0.25             0.05      1.8
+tt           47.7      49.0 0.997 0.801  0.545     0.187     2.04     0.77  230
+ss_cold      46.9      48.2 1.093 0.605  0.405     0.190     1.75     0.64  190
+ff_hot       48.1      49.2 0.860 1.088  0.747     0.173     2.36     0.92  289
+ss_cold_1v95 47.6      48.8 1.072 0.876  0.663     0.178     2.25     0.80  218
+ff_hot_1v7   47.5      48.9 0.886 0.812  0.494     0.194     1.79     0.71  244
+ff_cold_1v7  47.3      48.6 0.996 0.702  0.465     0.207     2.10     0.78  210
+ss_hot_1v7   47.4      48.8 1.001 0.697  0.407     0.164     1.87     0.72  251
+ss_cold_low  47.0      48.4 1.093 0.604  0.377     0.163     2.88     1.00  254
+ff_hot_high  47.8      49.0 0.859 1.089  0.787     0.210     1.43     0.59  216
+sf_cold_1v7  47.1      48.5 0.983 0.715  0.512     0.215     2.16     0.78  212
+fs_cold_1v7  46.9      48.3 1.106 0.592  0.341     0.171     2.16     0.78  214
+sf_hot_1v7   47.4      48.8 0.880 0.818  0.539     0.201     1.83     0.72  247
+fs_hot_1v7   47.3      48.6 1.009 0.689  0.356     0.157     1.82     0.72  249
+============ ========= ==== ===== ====== ========= ========= ======== ===== ====
+
+Results
+-------
+
+Every locked row that these benches measure held at every crossing, so no
+block of the OTA and follower broke and nothing was mended. No crossing is
+kept as a corner of the project's own for them.
+
+The lowest figures of the crossings are 47.0 dB of rejection at 10 kHz
+(sf_cold_1v7), 36.0 dB at 100 kHz (ff_hot_1v7) and 57.5 degrees of phase
+margin (ff_hot_1v7 and fs_hot_1v7). The undershoot is largest at the low
+supply and the hot end, 117.8 mV at fs_hot_1v7, whatever the process.
+
+The mirror keeps its headroom. The follower's gate sits highest at
+fs_cold_1v7 (1.106 V), which leaves 0.592 V across M4, 0.341 V above its
+saturation voltage. The tail node stays at least 0.157 V above the tail's
+saturation voltage (fs_hot_1v7).
+
+The OTA's gain lies between 48.2 and 49.2 dB at every crossing, short of its
+50 dB budget as at the three corners (Design failures, OTA gain short of its
+budget). Rejection at 10 kHz still keeps at least 6.8 dB above its limit.
+
+With no load and 200 pF of domain capacitance the follower pole falls to
+1.43 MHz at ff_hot_high and to 1.75 MHz at ss_cold, under its 1.8 MHz
+budget. The phase margin there is 58.5 and 61.3 degrees, because the
+unity-gain frequency falls with it (0.56 MHz with the domain capacitance at
+ff_hot_high, where Cc is high too). No row fails, so this is recorded here
+and not kept as a corner.
+
+The core alone (core_psrr) agrees with the regulator's psrr bench within
+0.1 dB at every crossing and corner, so the rail strap and the sense line outside the core do
+not move the rejection at 10 kHz.
+
+Bias generator
+--------------
+
+The bias generator's own crossings are recorded separately and will be given
+in this section.
