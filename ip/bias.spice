@@ -1,7 +1,7 @@
 .subckt bias VDD VSS VBN
 
 * pmos pair, 1 : 8
-* w=60 each: moderate inversion (gm/id 12 to 20), so the current follows n ut ln(8) / r_set
+* w=60 each: moderate inversion (gm/id 12 to 20), so the current lies between ut ln(8) / r_set and twice that
 * l=2: l = 4 would take twice the area for a fifth less supply sensitivity
 xp_diode pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xp_ratio1 VBN pgate degen VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
@@ -29,21 +29,14 @@ xn_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd
 xn_mirror pgate VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * start-up
-* kick is high while vbn is low and pulls pgate down; once running, vbn holds kick near 0 v
-* and xs_pull is off. the gate of xs_up is on vbn, not vss, to keep its running current small
-* xs_pull, l = 1 for low leakage when off, about 20 ua peak while starting
-xs_pull pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* xs_up, weak and long, 11 na at tt and 0.12 ua at ff_hot while running
-xs_up kick VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* xs_down, narrow and long, so it loses to xs_up until vbn carries real current
-xs_down kick VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire loads
-cw_pgate pgate VSS 12f
-cw_degen degen VSS 6f
-cw_link1 link1 VSS 2f
-cw_link2 link2 VSS 2f
-cw_vbn VBN VSS 10f
-cw_kick kick VSS 2f
+* xs_sense copies a quarter of the unit current into kick against the constant pull-up xs_load.
+* while the generator is dead kick rises and xs_start pulls pgate down. once it runs kick sits
+* within 40 mv of vss, and xs_start leaks at most 13 pa, near 1e-4 % of the unit current
+* xs_load, 0.4 to 0.9 ua; w = 0.5 because the model at w = 0.42, l = 20 fails its check at ss
+xs_load kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* xs_sense, a quarter of a unit sink, so it wins over xs_load by more than 2.5 at every corner
+xs_sense kick VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xs_start, minimum width and l = 1 to keep its leakage into pgate near 10 pa at ff_hot
+xs_start pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

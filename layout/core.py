@@ -23,7 +23,7 @@ RES_W, RES_L, RES_STRIPES = 1.41, 11.5, 3
 STARTUP = [
     ("xs_load", "p", 0.5, 20, "kick", "VSS", "VDD"),
     ("xs_sense", "n", 2, 2, "kick", "VBN", "VSS"),
-    ("xs_start", "n", 1, 0.5, "pgate", "kick", "VBN"),
+    ("xs_start", "n", 0.42, 1, "pgate", "kick", "VSS"),
 ]
 
 LAYER = {
