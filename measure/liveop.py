@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from measure.settle import settle_time
-from measure.wrdata import DataError
+from measure.wrdata import DataError, record
 
 _LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]@#-]*)\s*=\s*(\S+)\s*$")
 
@@ -54,25 +54,20 @@ def check_window(value, low, high, what):
         raise BudgetError(f"{what} is {value:.4g}, outside its window {low:.4g} to {high:.4g}")
 
 
-def check_near(value, reference, band, what):
-    """Raise BudgetError unless value lies within a fraction `band` of a positive reference."""
-    if not (math.isfinite(reference) and reference > 0):
-        raise BudgetError(f"{what}: reference {reference:.4g} is not a positive number")
-    if not math.isfinite(value) or abs(value - reference) > band * reference:
-        raise BudgetError(
-            f"{what} is {value:.4g}, more than {band:.0%} from the live value {reference:.4g}"
-        )
-
-
 def settle_after_ramp(time, signal, live, band, ramp_end, what):
     """Settling time after `ramp_end` into a band (a fraction) around a live value.
 
-    The signal must end inside the band, so a record that rests away from the
-    live operating point fails here rather than being timed.
+    A record that ends outside the band has not settled within the run, so it
+    gives the whole time from `ramp_end` to the end of the record.  The bench
+    must run long enough past the ramp for that to fail its row.
     """
-    if len(signal) == 0:
-        raise DataError(f"{what}: empty record")
-    check_near(float(signal[-1]), live, band, f"{what} at the end of the run")
+    time, signal = record(time, signal, what)
+    if not (math.isfinite(live) and live > 0):
+        raise BudgetError(f"{what}: live value {live:.4g} is not a positive number")
+    if not time[0] <= ramp_end <= time[-1]:
+        raise DataError(f"{what}: the ramp ends at {ramp_end:.4g}, outside the record {time[0]:.4g} to {time[-1]:.4g}")
+    if abs(signal[-1] - live) > band * live:
+        return float(time[-1] - ramp_end)
     return settle_time(time, signal, live, band * live, ramp_end)
 
 

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -56,25 +57,6 @@ def test_empty_window_is_refused():
         liveop.check_window(10e-6, 12e-6, 9.8e-6, "unit")
 
 
-# band around the live value
-
-@pytest.mark.parametrize("value", [1.0, 1.049, 0.951])
-def test_near_live_passes(value):
-    liveop.check_near(value, 1.0, 0.05, "current")
-
-
-@pytest.mark.parametrize("value", [1.051, 0.949, 0.5, 2.0, 0.0, math.inf])
-def test_away_from_live_fails(value):
-    with pytest.raises(liveop.BudgetError, match="from the live value"):
-        liveop.check_near(value, 1.0, 0.05, "current")
-
-
-@pytest.mark.parametrize("reference", [0.0, -1.0, math.nan])
-def test_live_value_must_be_positive(reference):
-    with pytest.raises(liveop.BudgetError, match="not a positive number"):
-        liveop.check_near(1.0, reference, 0.05, "current")
-
-
 # settling after a ramp
 
 def rise(start, tau, final=1.0, stop=40e-6):
@@ -88,32 +70,50 @@ def test_settle_counted_from_ramp_end():
     assert settle == pytest.approx(8e-6 + math.log(20) * 1e-6 - 10e-6, rel=1e-3)
 
 
+def test_settle_grows_with_the_time_constant():
+    time, current = rise(8e-6, 2e-6)
+    settle = liveop.settle_after_ramp(time, current, 1.0, 0.05, 10e-6, "current")
+    assert settle == pytest.approx(8e-6 + math.log(20) * 2e-6 - 10e-6, rel=1e-3)
+
+
 def test_settled_before_ramp_end_is_zero():
     time, current = rise(2e-6, 1e-6)
     assert liveop.settle_after_ramp(time, current, 1.0, 0.05, 10e-6, "current") == 0.0
 
 
-def test_record_resting_at_zero_fails():
+def test_record_resting_at_zero_gives_the_whole_run_after_the_ramp():
     time = np.linspace(0, 1.03e-3, 1031)
-    with pytest.raises(liveop.BudgetError, match="end of the run"):
-        liveop.settle_after_ramp(time, np.full(time.size, 1e-8), 1.0, 0.05, 1e-3, "current")
+    settle = liveop.settle_after_ramp(time, np.full(time.size, 1e-8), 1.0, 0.05, 1e-3, "current")
+    assert settle == pytest.approx(30e-6)
 
 
-def test_live_value_twice_the_end_fails():
+def test_live_value_twice_the_end_gives_the_whole_run_after_the_ramp():
     time, current = rise(2e-6, 1e-6)
-    with pytest.raises(liveop.BudgetError, match="from the live value"):
-        liveop.settle_after_ramp(time, current, 2.0, 0.05, 10e-6, "current")
+    assert liveop.settle_after_ramp(time, current, 2.0, 0.05, 10e-6, "current") == pytest.approx(30e-6)
+
+
+@pytest.mark.parametrize("live", [0.0, -1.0, math.nan])
+def test_live_value_must_be_positive(live):
+    time, current = rise(2e-6, 1e-6)
+    with pytest.raises(liveop.BudgetError, match="not a positive number"):
+        liveop.settle_after_ramp(time, current, live, 0.05, 10e-6, "current")
+
+
+def test_ramp_end_outside_the_record_fails():
+    time, current = rise(2e-6, 1e-6)
+    with pytest.raises(DataError, match="outside the record"):
+        liveop.settle_after_ramp(time, current, 1.0, 0.05, 50e-6, "current")
 
 
 def test_empty_record_fails():
-    with pytest.raises(DataError, match="empty"):
+    with pytest.raises(DataError, match="two or more samples"):
         liveop.settle_after_ramp([], [], 1.0, 0.05, 0.0, "current")
 
 
 # the bench's post script on recorded cases
 
-def post(case, corner):
-    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / case), SIGNOFF_CORNER=corner)
+def post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
         [sys.executable, str(ROOT / "benches" / "bias.py")],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
@@ -125,30 +125,70 @@ def figures(text):
     return [(name, float(value)) for name, value in pairs]
 
 
+def settles(printed):
+    return [value for name, value in printed if name == "settle_us"]
+
+
 def test_post_prints_both_ramps():
-    result = post("bias_settles", "tt")
+    result = post(CASES / "bias_settles")
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert printed[0] == ("unit_ua", pytest.approx(11.0, abs=1e-3))
-    settles = [value for name, value in printed if name == "settle_us"]
-    assert settles == [pytest.approx(math.log(20) - 2, abs=0.01), 0.0]
-    generators = [value for name, value in printed if name == "generator_ua"]
-    assert generators == [pytest.approx(21.99, abs=0.01)] * 2
+    assert dict(printed)["startup_pct"] == pytest.approx(1e-5, rel=1e-2)
+    assert dict(printed)["startup_vgs_v"] == pytest.approx(-0.675)
+    assert settles(printed) == [pytest.approx(math.log(20) - 2, abs=0.01), 0.0]
 
 
-def test_post_fails_on_a_generator_at_rest():
-    result = post("bias_rests", "tt")
-    assert result.returncode == 1
-    assert "1 ms ramp at the end of the run" in result.stderr
+def test_post_takes_the_magnitude_of_the_start_up_current(tmp_path):
+    shutil.copytree(CASES / "bias_settles", tmp_path, dirs_exist_ok=True)
+    live = tmp_path / "live.txt"
+    live.write_text(live.read_text().replace("start = 1.1", "start = -2.2"))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert dict(figures(result.stdout))["startup_pct"] == pytest.approx(2e-5, rel=1e-2)
 
 
-def test_post_holds_each_corner_to_its_window():
-    result = post("bias_settles", "ss_cold")
-    assert result.returncode == 1
+def test_post_gives_a_failing_settle_time_for_a_generator_at_rest():
+    result = post(CASES / "bias_rests")
+    assert result.returncode == 0, result.stderr
+    assert settles(figures(result.stdout)) == [pytest.approx(30.0), pytest.approx(30.0)]
+
+
+@pytest.mark.parametrize("unit", ["2.000000e-11", "6.000000e-05"])
+def test_post_gives_a_failing_settle_time_for_a_dead_or_stuck_operating_point(tmp_path, unit):
+    shutil.copytree(CASES / "bias_dead", tmp_path, dirs_exist_ok=True)
+    live = tmp_path / "live.txt"
+    live.write_text(live.read_text().replace("2.000000e-11", unit))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
     assert "outside its window" in result.stderr
+    assert settles(figures(result.stdout)) == [pytest.approx(30.0), pytest.approx(30.0)]
 
 
-def test_post_fails_on_an_unknown_corner():
-    result = post("bias_settles", "hot")
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "no such file"),
+    ("garbled", "not a number"),
+    ("short", "short of 30 us"),
+])
+def test_post_fails_on_a_damaged_record(tmp_path, damage, message):
+    shutil.copytree(CASES / "bias_settles", tmp_path, dirs_exist_ok=True)
+    record = tmp_path / "ramp_1m.txt"
+    if damage == "missing":
+        record.unlink()
+    elif damage == "garbled":
+        record.write_text((CASES / "garbled.dat").read_text())
+    else:
+        lines = record.read_text().splitlines()
+        record.write_text("\n".join(lines[:-4]) + "\n")
+    result = post(tmp_path)
     assert result.returncode == 1
-    assert "no unit-current window" in result.stderr
+    assert message in result.stderr
+
+
+def test_post_fails_on_a_live_file_without_the_start_up(tmp_path):
+    shutil.copytree(CASES / "bias_settles", tmp_path, dirs_exist_ok=True)
+    live = tmp_path / "live.txt"
+    live.write_text("".join(line for line in live.read_text().splitlines(True) if not line.startswith("start =")))
+    result = post(tmp_path)
+    assert result.returncode == 1
+    assert "no value for start" in result.stderr
