@@ -198,5 +198,53 @@ not move the rejection at 10 kHz.
 Bias generator
 --------------
 
-The bias generator's own crossings are recorded separately and will be given
-in this section.
+The bias bench was run at the three corners and at the crossings below, with
+the generator inside the core and the start-up that senses a quarter-unit
+copy of the running current. Besides the crossings of the regulator, four
+cases point at the start-up's own devices: sf at 1.95 V and 85 C with the
+passives high (strongest pull-up, weakest sense, most leakage in xs_start),
+sf and fs at 1.7 V and -10 C (slow start-up devices at the lowest supply), and
+fs at 1.95 V and 85 C. A scratch bench, bias_ac, took the bias bench's circuit
+with ``ac 1`` on the supply, printed the generator's nets from ``.op`` and
+swept VBN against VDD from 100 Hz to 100 MHz. The commands were
+``signoff sim CONFIG bias --corner NAME`` and ``signoff sim CONFIG bias_ac
+--corner NAME``, with CONFIG a scratch copy of signoff/khoquietrail.toml whose
+limits copy holds the crossings as corners. Every figure is from the
+schematic.
+
+The "VDD at 5 %" column is the supply when the unit current enters and stays
+within 5 % of its live value on the 10 us ramp. kick is the start-up device's
+gate-source voltage while the generator runs. bias_start gave 0 us on both
+ramps in every case.
+
+=============== ======= ======= ============ ======== =========== ========
+Case            Unit    kick    startup_pct  VDD at   VBN/VDD at  Old kick
+                (uA)    (V)     (%)          5 % (V)  10 kHz (dB) (V)
+=============== ======= ======= ============ ======== =========== ========
+tt              11.34   0.023   7.3e-6       1.25     -54.0       0.027
+ss_cold         9.32    0.017   5.8e-6       1.28     -54.0       0.004
+ff_hot          14.32   0.032   5.2e-5       1.19     -53.6       0.157
+ff_hot_high     10.62   0.040   8.1e-5       1.15     -54.5       0.826
+ss_cold_1v95    10.71   0.030   7.3e-6       1.30     -54.4       0.064
+ff_hot_1v7      12.06   0.021   4.7e-5       1.16     -53.4       0.030
+ff_cold_1v7     10.31   0.018   5.5e-6       1.27     -53.8       0.004
+ss_hot_1v7      12.45   0.017   2.3e-5       1.19     -53.2       0.020
+ss_cold_low     12.54   0.014   4.2e-6       1.31     -52.9       0.003
+sf_hot_1v95_hi  10.72   0.032   1.2e-4       1.20     -54.4       0.164
+sf_cold_1v7     10.40   0.014   5.1e-6       1.32     -53.5       0.002
+fs_cold_1v7_hi  9.25    0.022   6.3e-6       1.23     -54.2       0.008
+fs_hot_1v95     12.39   0.037   2.3e-5       1.15     -54.1       0.927
+=============== ======= ======= ============ ======== =========== ========
+
+The last column is the same bench with the first start-up, a ratioed inverter
+on VBN's voltage. It stayed on while the generator ran at ff_hot_high and at
+fs_hot_1v95, where VBN followed VDD at -11.1 and -11.2 dB and the PMOS gate
+peaked by 23.6 dB at 6.3 MHz and 15.6 dB at 6 MHz. With the present start-up
+the response of VBN is -52.9 to -54.5 dB at 10 kHz in every case, and the PMOS
+gate shows no peaking. ff_hot_high is kept as a corner of both configurations,
+and the row startup_off holds the start-up's running share to 1 % there and at
+every other corner. fs_hot_1v95 is not kept, because the row and the corner
+already cover the mechanism that broke there.
+
+The regulator's rows at ff_hot_high, run before the corner joined CI, all
+held. The lowest margin is burst_rail, 0.828 V against 0.82 V.

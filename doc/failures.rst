@@ -84,6 +84,45 @@ start-up waited until VDD reached 1.59 V at ss_cold. A narrow, long pull-down
 in the sense inverter moves the threshold. The current is still within 5 %
 before the ramp ends, at every corner.
 
+Start-up left on at fast, hot corners
+-------------------------------------
+
+The first start-up sensed VBN's voltage with a ratioed inverter, whose
+threshold had no margin at fast and hot corners. At ff, 1.95 V and 85 C with
+the passives high its node kick rested at 0.83 V, the pull-down fed about a
+third of the unit current into the PMOS gate, VBN followed VDD at -11 dB
+instead of -54 dB, and the PMOS gate peaked by 24 dB at 6.3 MHz. fs at the
+same supply and temperature broke the same way. No locked row saw it. The
+start-up now compares a quarter-unit copy of the running current (xs_sense)
+with a constant pull-up of 0.4 to 0.9 uA (xs_load), so kick stays below 40 mV
+while the generator runs, and xs_start leaks at most 12.5 pA. The row
+startup_off holds that share to 1 % at every corner, the crossing is a corner
+of both configurations, and the bias bench no longer keys its live window to
+corner names.
+
+Start-up too weak with its source on VBN
+----------------------------------------
+
+With its source on VBN, xs_start needed kick to exceed VBN by a threshold
+raised by body effect, and at ss_cold it fired only when VDD reached about
+1.5 V, 0.2 V below the lowest supply. Its source is on VSS, and the generator
+now comes within 5 % of its current at 1.15 to 1.32 V over the corners and
+crossings.
+
+Start-up hand-off too early
+---------------------------
+
+A sense device of a whole unit handed over at about 5 % of the running
+current and left ss_cold settling 1.5 us after the 10 us ramp. A quarter-unit
+sense hands over near 20 %.
+
+Long narrow devices without a model at ss
+-----------------------------------------
+
+nfet_01v8 and pfet_01v8 at W = 0.42 um and L = 20 um fail the model's
+parameter check (Pclm not positive) at ss, which ends the run. xs_load is
+0.5 um wide.
+
 Domain miscounts at ss_cold
 ---------------------------
 
