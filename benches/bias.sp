@@ -25,6 +25,8 @@ vstart pgatecopy startdrain 0
 xstart startdrain kickcopy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .control
+* ten digits keep close time steps apart in the written record
+set numdgt=10
 set num_threads=1
 
 op

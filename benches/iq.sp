@@ -18,6 +18,8 @@ Rstep stepsource step 1k
 Xsink vout 0 isteady iswitch step sink
 
 .control
+* ten digits keep close time steps apart in the written record
+set numdgt=10
 tran 20n 60u uic
 let supply = -i(Vsupply)
 wrdata iq.txt v(vout) supply

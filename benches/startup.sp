@@ -28,6 +28,8 @@ Xsink2 rail2 0 isteady iswitch step sink
 Xdomaincap2 rail2 0 domaincap
 
 .control
+* ten digits keep close time steps apart in the written record
+set numdgt=10
 op
 let rail1 = v(rail1)
 let rail2 = v(rail2)

@@ -35,6 +35,8 @@ Iswitchcap 0 iswitchcap 350u
 Xcap voutcap 0 domaincap
 
 .control
+* ten digits keep close time steps apart in the written record
+set numdgt=10
 set num_threads=1
 save v(step) v(vout) v(voutcap)
 tran 1n 22u

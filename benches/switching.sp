@@ -35,6 +35,8 @@ Isteadylight 0 isteadylight 225u
 Iswitchlight 0 iswitchlight 350u
 
 .control
+* ten digits keep close time steps apart in the written record
+set numdgt=10
 set num_threads=1
 save v(clock) v(q) v(vout) i(vload) v(qlight) v(voutlight) i(vloadlight)
 tran 0.5n 10u

@@ -28,6 +28,8 @@ Isteady 0 isteady 50u
 Iswitch 0 iswitch 700u
 
 .control
+* ten digits keep close time steps apart in the written record
+set numdgt=10
 set num_threads=1
 save v(clock) v(q) v(vdd) v(vout)
 tran 5n 210u
