@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, and each finding below is a concrete case that
 breaks the plan, worked by hand. A second reading of the plan added the cases
-B1 to B3. Every case names the test, bench or sign-off row that covers it in
-the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
+B1 to B3. The landed schematic was then reviewed in turn, with its benches run
+at six crossings, which gave the cases D1 to D5. Every case names the test,
+bench or sign-off row that covers it in the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +116,46 @@ the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
        (rail within 25 mV of VREF, idle supply current in its window), and a
        run whose end is not live fails.
      - benches startup, bias and iq; tests/test_live.py
+   * - D1
+     - The start-up sensed VBN's voltage and stayed on while the generator
+       ran at ff, 1.95 V, 85 C with the passives high, feeding a third of the
+       unit current into the PMOS gate. VBN then followed VDD at -11 dB, and
+       no locked row saw it.
+     - high
+     - The start-up compares a quarter-unit copy of the running current with
+       a constant pull-up, and is held off by its whole gate drive once the
+       generator runs (Design failures, Start-up left on at fast, hot
+       corners).
+     - row startup_off at every corner; corner ff_hot_high in both
+       configurations; the bias generator's crossings
+   * - D2
+     - The bias bench keyed its current windows to corner names and stopped
+       at any other corner.
+     - medium
+     - One window from the generator's own equation over the specified
+       range, 4.2 to 29 uA (measure/beta_multiplier.py).
+     - tests/test_beta_multiplier.py; the bias bench at the crossings
+   * - D3
+     - Under 145 pC bursts the domain miscounted at ss_cold.
+     - open
+     - The load fixture's clock buffer was shorted by a node name that
+       differs only in case, and was mended. With it in circuit the domain
+       needs at least 1.02 V at ss_cold, above what a rail held at 1.00 V
+       gives. Three attempts in the regulator are recorded, and the row stays
+       open with its best figure (Design failures, Domain miscounts at
+       ss_cold).
+     - row main_domain, listed in signoff/pending; tests/test_netlist.py
+   * - D4
+     - A dead generator stopped the bias bench's script instead of failing a
+       row with a figure.
+     - medium
+     - A run that never comes within 5 % prints the whole time after the
+       ramp as its settle time.
+     - start-up fault against bias_start; tests/test_liveop.py with the case
+       tests/cases/bias_dead
+   * - D5
+     - The datasheet must state a 0 to 4 mA step, the quiescent current at
+       every corner and slow supply ramps.
+     - note
+     - To be stated in the datasheet, which is not written yet.
+     - listed in signoff/pending (datasheet)
