@@ -16,7 +16,15 @@ sys.path.insert(0, str(ROOT))
 
 from measure import wrdata  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_high")
+
+
+def source(runs):
+    """'extracted core' or 'schematic', from the core netlist that the run simulated."""
+    netlist = runs / "netlists" / "core.spice"
+    if not netlist.is_file():
+        raise SystemExit(f"plots: no core netlist in {runs}")
+    return "extracted core" if "extracted" in netlist.read_text().splitlines()[0] else "schematic"
 
 
 def run_folder(runs, bench, corner):
@@ -32,7 +40,7 @@ def psrr(runs, out):
         freq, (supply, rail) = wrdata.complex_columns(run_folder(runs, "psrr", corner) / "psrr.txt", 2)
         axes.semilogx(freq, 20 * np.log10(np.abs(supply / rail)), label=corner)
     axes.axhline(40, color="grey", linestyle=":", linewidth=0.8)
-    axes.set(xlabel="frequency (Hz)", ylabel="supply rejection (dB)", title="Supply rejection at 4 mA, schematic")
+    axes.set(xlabel="frequency (Hz)", ylabel="supply rejection (dB)", title=f"Supply rejection at 4 mA, {source(runs)}")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -49,7 +57,7 @@ def loop(runs, out):
             label = f"{load.replace('ma', ' mA')}, domain {domain}"
             gain.semilogx(freq, 20 * np.log10(np.abs(loop_gain)), label=label)
             phase.semilogx(freq, np.degrees(np.unwrap(np.angle(loop_gain))), label=label)
-    gain.set(ylabel="loop gain (dB)", title="Loop gain at tt, schematic")
+    gain.set(ylabel="loop gain (dB)", title=f"Loop gain at tt, {source(runs)}")
     phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
     for axes in (gain, phase):
         axes.grid(True, which="both", linewidth=0.3)
@@ -72,11 +80,11 @@ def transient(runs, out, bench, record, columns, title):
 
 
 def step(runs, out):
-    transient(runs, out, "step", "step.dat", 3, "0.5 to 4 mA load step, schematic")
+    transient(runs, out, "step", "step.dat", 3, f"0.5 to 4 mA load step, {source(runs)}")
 
 
 def startup(runs, out):
-    transient(runs, out, "startup", "startup.txt", 4, "Start-up, 10 us supply ramp, schematic")
+    transient(runs, out, "startup", "startup.txt", 4, f"Start-up, 10 us supply ramp, {source(runs)}")
 
 
 def main():
