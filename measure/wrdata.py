@@ -22,7 +22,11 @@ def read(path, columns):
     for index in range(1, columns):
         if not np.array_equal(data[:, 2 * index], x):
             raise DataError(f"{path}: vector {index} has its own x axis")
-    return x, [data[:, 2 * index + 1] for index in range(columns)]
+
+    # ngspice can write a transient breakpoint more than once, so only the last sample of
+    # equal x is kept, the value after the breakpoint
+    keep = np.append(x[1:] != x[:-1], True)
+    return x[keep], [data[keep, 2 * index + 1] for index in range(columns)]
 
 
 def complex_columns(path, columns):
