@@ -205,3 +205,13 @@ No model for very wide devices
 A single nfet_01v8 instance of 2 to 4 mm gave "could not find a valid
 modelname". The sink's devices stay at or below 1000 um an instance, in 5 um
 fingers.
+
+Breakpoint written three times
+------------------------------
+
+With the core extracted, ngspice wrote one clock breakpoint of the
+switching_10k record (67.601 us) three times with the same time, and the tone
+measurement stopped on a time axis that did not increase. The reader keeps the
+last sample of equal times, the value after the breakpoint, and time that runs
+backwards still fails. The transient benches also write ten digits, so close
+time steps stay apart in the record.
