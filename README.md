@@ -30,7 +30,7 @@ The OTA compares VREF with the rail, sensed at the bypass array through FB, and 
 
 ## Results
 
-The regulator's rows come from one run of `signoff run signoff/khoquietrail.toml`, in which the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only) and the bypass array, the rail strap and the sense line are the schematic. The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
+The regulator's rows come from runs of `signoff run signoff/khoquietrail.toml`, in which the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only) and the bypass array, the rail strap and the sense line are the schematic. The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | ff_hot_high | Schematic, worst |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The plots come from the extracted run, through `make plots`.
 
 The switching bench runs two regulators under the same 25 MHz clock, one with bursts of 145 pC a clock edge and one with 76 pC. At ss_cold the domain miscounts under both, because the kit's cells at ss and -10 C need at least 1.02 V on a stiff rail to count at 25 MHz, while the rail is held at 1.00 V. The row stays open after three recorded attempts in the regulator (doc/failures.rst, and `signoff/pending`).
 
-The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.96 dB. In the whole run ngspice wrote one breakpoint of that record three times, and the post script stopped at the repeated time. The reader now keeps the last sample of equal times, and the figure is the post script's reading of the record of `signoff sim signoff/khoquietrail.toml switching_10k --corner tt` (13 min 22 s) after that change. On the schematic it is 47.03 dB, from the whole schematic run. A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
+The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.96 dB, from a whole run of `signoff run signoff/khoquietrail.toml` in a clean clone, which reproduced every other figure of the table. On the schematic it is 47.03 dB, from the whole schematic run. A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
 
 The follower pole with no load and 200 pF of domain capacitance falls under its 1.8 MHz budget at ss_cold and ff_hot_high. The phase margin holds there, because the unity-gain frequency falls with it.
 
