@@ -22,18 +22,12 @@ Xsink load 0 isteady iswitch step sink
 .control
 set num_threads=1
 
-* live operating point
-* the bounds repeat those of measure/liveop.py, since this bench has no post script.
-* a dead or stuck core ends the run here with a non-zero exit, so no rejection is printed
+* live operating point, checked by the psrr bench's post script
 op
 let rail = v(vout)
-let idle = (-i(Vsupply) - i(Vmeter)) * 1e6
-echo "rail_v = $&rail"
-echo "idle_ua = $&idle"
-if (abs(rail - 1.0) > 0.025) | (idle < 120) | (idle > 330)
-  echo "core_psrr: operating point at 4 mA is not live"
-  quit 1
-end
+let supply = -i(Vsupply) - i(Vmeter)
+echo "rail = $&rail" > live.txt
+echo "supply = $&supply" >> live.txt
 
 * rejection referred to the core's own pins
 ac dec 20 1k 10meg
