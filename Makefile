@@ -5,7 +5,7 @@ CONFIGS := signoff/khoquietrail.toml signoff/core.toml
 PYTHON_EXE ?= python3
 JOBS ?= 3
 
-.PHONY: all setup build test tests signoff switching plots clean layout
+.PHONY: all setup build test tests signoff switching plots clean layout model sweeps
 
 # main job: the whole regulator under the clocked domain at typical
 all: switching
@@ -13,7 +13,7 @@ all: switching
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: setup build/gmid/stamp ip/bypass.spice layout
+build: setup build/gmid/stamp ip/bypass.spice layout model
 
 build/gmid/stamp: design/gmid_sweep.py design/gmid.py
 	$(PYTHON) design/gmid_sweep.py --out build/gmid --jobs $(JOBS)
@@ -21,6 +21,12 @@ build/gmid/stamp: design/gmid_sweep.py design/gmid.py
 
 ip/bypass.spice: design/bypass.py
 	$(PYTHON) design/bypass.py --out $@
+
+model: build/model/khoquietrail.osdi
+
+build/model/khoquietrail.osdi: model/khoquietrail.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout:
 	$(PYTHON) layout/core.py --out build/gds/core.gds
@@ -39,7 +45,10 @@ test: tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# after a whole signoff run
+# after a whole signoff run: the model's long records at every corner, and the datasheet plots
+sweeps: model
+	$(PYTHON) model/sweeps.py --runs build/signoff/khoquietrail/spec/model --out build/sweeps
+
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py

@@ -9,8 +9,12 @@ Iswitch 0 iswitch 0
 Vstep stepsource 0 0
 Rstep stepsource step 1k
 
+* supply ramp time
+.param ramp=10u
+.csparam ramp={ramp}
+
 * the dc value serves the live operating point, the ramp the transient
-Vsupply1 supply1 0 dc {vdd} pwl(0 0 10u {vdd})
+Vsupply1 supply1 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Rsupply1 supply1 vdd1 0.5
 Vreference1 reference1 0 1.0
 Rreference1 reference1 vref1 10k
@@ -18,7 +22,7 @@ Xdut1 vdd1 0 vref1 rail1 khoquietrail
 Xdomain1 rail1 0 clk q1 domain
 Xsink1 rail1 0 isteady iswitch step sink
 
-Vsupply2 supply2 0 dc {vdd} pwl(0 0 10u {vdd})
+Vsupply2 supply2 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Rsupply2 supply2 vdd2 0.5
 Vreference2 reference2 0 1.0
 Rreference2 reference2 vref2 10k
@@ -41,7 +45,10 @@ echo "supply_none = $&supply1" >> live.txt
 echo "supply_max = $&supply2" >> live.txt
 
 * every node starts at 0 v
-tran 20n 60u uic
+* the time step and the run scale with the ramp, 20 ns and 60 us for the 10 us ramp
+let tstep = ramp / 500
+let tstop = ramp + 50u
+tran $&tstep $&tstop uic
 let supply1 = -i(Vsupply1)
 let supply2 = -i(Vsupply2)
 wrdata startup.txt v(rail1) supply1 v(rail2) supply2

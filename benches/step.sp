@@ -8,6 +8,8 @@ Vsupply supply 0 {vdd}
 Vref reference 0 1.0
 
 * load step, 1 ns edges
+* sink references, a tenth of the load before and added by the step
+.param steady=50u added=350u
 Vstep stepsource 0 pulse(0 1.8 2u 1n 1n 10u 40u)
 Rstep stepsource step 50
 
@@ -21,8 +23,8 @@ Rref reference vref 10k
 Xdut vdd 0 vref vout khoquietrail
 Xdomain vout 0 clock q domain
 Xsink vout 0 isteady iswitch step sink
-Isteady 0 isteady 50u
-Iswitch 0 iswitch 350u
+Isteady 0 isteady {steady}
+Iswitch 0 iswitch {added}
 
 * rail with the domain capacitance
 Rsupplycap supply vddcap 0.5
@@ -30,8 +32,8 @@ Rrefcap reference vrefcap 10k
 Xdutcap vddcap 0 vrefcap voutcap khoquietrail
 Xdomaincap voutcap 0 clock qcap domain
 Xsinkcap voutcap 0 isteadycap iswitchcap step sink
-Isteadycap 0 isteadycap 50u
-Iswitchcap 0 iswitchcap 350u
+Isteadycap 0 isteadycap {steady}
+Iswitchcap 0 iswitchcap {added}
 Xcap voutcap 0 domaincap
 
 .control

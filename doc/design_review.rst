@@ -33,14 +33,19 @@ bench or sign-off row that covers it in the project. Rows are those of ``signoff
      - A model that injects ripple through gds4 alone is 3.4 dB off the
        transistors at 100 kHz.
      - high
-     - The model fits an injection conductance from VDD to the gate, from the
-       core's terminals.
-     - row model_agreement (model not built yet, listed in signoff/pending)
+     - The model has an injection conductance gin from VDD to the gate beside
+       the OTA's output conductance, and the model bench fits every parameter
+       from the core's terminals with the loop opened at FB. The fit puts
+       nearly all of the gate's conductance on gin (go within 0.16 uS of
+       zero), because gds1 injects about what gds2 loads.
+     - row model_agreement at four corners, with the 10 kHz error printed
+       beside it; tests/test_model_fit.py (a synthetic core recovered)
    * - R3
      - No model row could catch a mirror at minimum length.
      - high
      - Row model_rejection_10k, from the model under the clocked domain.
-     - row model_rejection_10k and the mirror fault (not built yet, listed)
+     - row model_rejection_10k at four corners and the mirror fault, which
+       takes the row from 46.2 to 22.2 dB at tt
    * - R4
      - A settle time or an error that is negative fails a maximum.
      - high

@@ -215,3 +215,38 @@ measurement stopped on a time axis that did not increase. The reader keeps the
 last sample of equal times, the value after the breakpoint, and time that runs
 backwards still fails. The transient benches also write ten digits, so close
 time steps stay apart in the record.
+
+Follower curve without velocity saturation
+------------------------------------------
+
+The first follower in the model was the plain source-referenced EKV law. Fitted
+to the current that the extracted core delivers into a forced VOUT with FB held
+(0.85 to 1.35 V, tt), it missed the curve by up to 8 % and put a spurious
+100 uS on the bleeder to bend it. The follower now divides its current by
+1 + theta5 (vp - vs) in strong inversion, the sweep goes on to 1.6 V, where the
+follower is off and the bleeder alone sets ib and gb, and the curve is fitted
+only up to 8 mA. The largest error is now about 3 % of the current near 0.85 V.
+
+Alternating fits stopped short of the answer
+--------------------------------------------
+
+The follower's curve and the small-signal records were first fitted in turn,
+each with the other's parameters held. On a synthetic core (the model itself
+with known parameters, tests/test_model_fit.py) this stopped with lambda5 at
+1.5 instead of 0.9 and is5 22 % low, and three, six or twelve rounds gave the
+same. The small-signal fit now starts from three slope factors with the curve
+held, and a last fit moves both together, the curve's residuals weighted at
+1 % of the complex records'. The synthetic core is recovered within 0.4 %
+(cgs5 within 3 %).
+
+Transient operating point under the sign-off's settings
+--------------------------------------------------------
+
+With abstol = 1e-15 in the fit decks, the operating point of the instances
+with FB held failed gmin and source stepping under the sign-off's HSPICE
+compatibility mode and fell back to a transient operating point. That point
+halved the open-loop supply gain at 10 Hz (0.48 against 0.94) and put the
+model 3.5 to 4.4 dB off the transistors at 100 kHz at tt and ss_cold. The same
+deck run by hand, without the sign-off's settings, was right, which hid the
+fault. abstol is back at its default, reltol = 1e-6 and vntol = 1e-10 stay, and
+the model bench now stops when source stepping fails.

@@ -1,0 +1,80 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import post  # noqa: E402
+from measure.wrdata import DataError  # noqa: E402
+from model import bench  # noqa: E402
+
+# printed fit values: name, parameter, scale to the printed unit
+FITTED = (
+    ("fit_gm1_us", "gm1", 1e6),
+    ("fit_itail_ua", "itail", 1e6),
+    ("fit_vos_mv", "vos", 1e3),
+    ("fit_go_ns", "go", 1e9),
+    ("fit_gin_ns", "gin", 1e9),
+    ("fit_is5_ua", "is5", 1e6),
+    ("fit_n5", "n5", 1),
+    ("fit_lambda5_per_v", "lambda5", 1),
+    ("fit_theta5_per_v", "theta5", 1),
+    ("fit_cgs5_pf", "cgs5", 1e12),
+    ("fit_cgd5_pf", "cgd5", 1e12),
+    ("fit_ib_ua", "ib", 1e6),
+    ("fit_gb_us", "gb", 1e6),
+    ("fit_ibias_ua", "ibias", 1e6),
+    ("fit_kvb_per_v", "kvb", 1),
+    ("fit_cr_pf", "cr", 1e12),
+)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise DataError(f"{name} is not set: the model bench runs under signoff")
+    return value
+
+
+def main(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    circuit = bench.transistor_circuit(folder)
+
+    # fit
+    params, quality, points = bench.characterise(folder / "fit", circuit, vdd, temp)
+    model = bench.model_file(folder, params)
+    (folder / "params.json").write_text(json.dumps(dict(params, corner=os.environ.get("SIGNOFF_CORNER")), indent=1) + "\n")
+    for name, key, scale in FITTED:
+        print(f"{name} = {params[key] * scale:.6g}")
+    print(f"fit_gate_scale_pf = {params['cc'] * 1e12:.6g}")
+    print(f"fit_error_rms = {quality['small_signal_error']:.4g}")
+    print(f"fit_follower_error = {quality['follower_error']:.4g}")
+
+    # model against transistors
+    freq, transistors, model_db = bench.compare(folder, circuit, model, vdd)
+    with open(folder / "psrr_compare.txt", "w") as stream:
+        stream.write("# frequency_hz transistors_db model_db\n")
+        for row in zip(freq, transistors, model_db):
+            stream.write("{:.6e} {:.6f} {:.6f}\n".format(*row))
+    for label, point in (("10k", 1e4), ("100k", 1e5), ("1m", 1e6)):
+        measured = bench.at(freq, transistors, point)
+        modelled = bench.at(freq, model_db, point)
+        print(f"psrr_{label}_transistors_db = {measured:.3f}")
+        print(f"psrr_{label}_model_db = {modelled:.3f}")
+        if label != "1m":
+            print(f"psrr_{label}_error_db = {abs(modelled - measured):.3f}")
+    print(f"psrr_1m_db = {bench.at(freq, model_db, 1e6):.3f}")
+
+    # clocked domain
+    time, current = bench.record_domain(folder, circuit)
+    time, current = bench.simplify(time, current)
+    print(f"domain_mean_ma = {bench.mean(time, current) * 1e3:.4f}")
+    print(f"rejection_10k_db = {bench.rejection(folder, model, vdd, time, current):.2f}")
+
+
+if __name__ == "__main__":
+    post.main(main, "model")

@@ -1,0 +1,360 @@
+"""Long records of the fitted model at every corner: rejection against frequency under the domain, and load steps."""
+
+import argparse
+import importlib.util
+import math
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import wrdata  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.periods import average  # noqa: E402
+from measure.settle import settle_time  # noqa: E402
+from measure.tone import POINTS, tone  # noqa: E402
+from measure.wrdata import DataError  # noqa: E402
+from model import bench  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_high")
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "khoquietrail" / "spec"
+VERILOG_A = ROOT / "model" / "khoquietrail.va"
+
+# supply tone
+FREQUENCIES = (1e3, 2e3, 5e3, 10e3, 20e3, 25e3, 50e3, 100e3, 125e3, 200e3, 250e3, 500e3, 1e6)
+AMPLITUDE = 0.05
+SETTLING = 10e-6
+PERIODS = 2
+# the run goes a little past the window, since the 5 ns grid of the written record need not end on it
+OVERRUN = 20e-9
+AGREEMENT = 0.1
+
+# load steps, low and high current
+LOAD_STEPS = ((0.5e-3, 4e-3), (0.0, 4e-3), (0.0, 1e-3), (2e-3, 4e-3))
+SPECIFIED_STEP = (0.5e-3, 4e-3)
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+STEP = load_bench("step")
+
+
+def corner_names(runs):
+    """Every corner folder under `runs`, the four of the sign-off first."""
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise DataError(f"{runs}: no folder of fitted model runs (run signoff first, or give --runs)")
+    found = sorted(path.name for path in runs.iterdir() if path.is_dir())
+    missing = [name for name in CORNERS if name not in found]
+    if missing:
+        needed = ", ".join(CORNERS)
+        raise DataError(f"{runs}: no fitted run for {', '.join(missing)}, and every one of {needed} is needed")
+    return list(CORNERS) + [name for name in found if name not in CORNERS]
+
+
+def read_model(folder):
+    """Path and parameters of the one fitted card in a corner's model.spice."""
+    path = Path(folder).resolve() / "model.spice"
+    if not path.is_file():
+        raise DataError(f"{path}: no such file")
+    cards = [line.split() for line in path.read_text().splitlines() if line.strip().lower().startswith(".model")]
+    if len(cards) != 1 or [word.lower() for word in cards[0][1:3]] != ["khoquietrail_fit", "khoquietrail"]:
+        raise DataError(f"{path}: expected exactly one card .model khoquietrail_fit khoquietrail")
+    params = {}
+    for field in cards[0][3:]:
+        name, equals, value = field.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not equals or not math.isfinite(number):
+            raise DataError(f"{path}: {field!r} is not a parameter with a number")
+        params[name.lower()] = number
+    missing = [name for name in re.findall(r"parameter\s+real\s+(\w+)", VERILOG_A.read_text()) if name not in params]
+    if missing:
+        raise DataError(f"{path}: the card leaves out {', '.join(missing)}")
+    return path, params
+
+
+def corner_inputs(folder):
+    """Model card, supply and the simplified load of one fitted run."""
+    model, params = read_model(folder)
+    time, current = bench.simplify(*bench.read_domain(folder))
+    return model, params["vdd0"], time, current
+
+
+def clear_of_pattern(frequency, periods=PERIODS, pattern=bench.PATTERN, points=POINTS):
+    """Whether every harmonic of the load pattern misses the tone's bin in measure.tone.tone.
+
+    The window must hold a whole number of pattern periods, and that number
+    must hold more factors of two than `periods` does.
+    """
+    count = Fraction(periods) / (Fraction(repr(float(frequency))) * Fraction(repr(float(pattern))))
+    if count.denominator != 1:
+        return False
+    return periods % math.gcd(count.numerator, points) != 0
+
+
+def frequency_label(frequency):
+    return f"{frequency / 1e6:g} MHz" if frequency >= 1e6 else f"{frequency / 1e3:g} kHz"
+
+
+def step_label(low, high):
+    return f"{low * 1e3:g} to {high * 1e3:g} mA"
+
+
+# runs, each in its own folder and process
+
+def tone_run(folder, model, vdd, load, frequency, amplitude):
+    """Complex tone bins of supply and rail of the model under the load, with a supply tone of `amplitude`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = {
+        "model": str(model),
+        "vdd": f"{vdd:.6g}",
+        "load": load,
+        "frequency": f"{frequency:.9g}",
+        "amplitude": f"{amplitude:.6g}",
+        "stop": f"{SETTLING + PERIODS / frequency + OVERRUN:.9g}",
+    }
+    bench.simulate("sweep_rejection.sp", folder, fields)
+    record = folder / "sweep_rejection.txt"
+    time, (supply, rail) = wrdata.read(record, 2)
+    # remove the record once measured, since the 1 kHz one alone is some 40 MB
+    record.unlink()
+    return tone(time, supply, frequency, SETTLING, PERIODS), tone(time, rail, frequency, SETTLING, PERIODS)
+
+
+def bench_run(folder, model, vdd, time, current):
+    """The model bench's own rejection at 10 kHz, on the same card and load."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    value = bench.rejection(folder, model, vdd, time, current)
+    (folder / "rejection.txt").unlink()
+    return value
+
+
+def step_run(folder, model, vdd, low, high):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = {
+        "model": str(model),
+        "vdd": f"{vdd:.6g}",
+        "low": f"{low:.9g}",
+        "slope": f"{(high - low) / STEP.STEP_HIGH:.9g}",
+    }
+    bench.simulate("sweep_step.sp", folder, fields)
+    return step_record(folder / "sweep_step.txt")
+
+
+# measurements
+
+def rejection(frequency, toned, quiet):
+    """Rejection in dB, and the pattern's part of the rail's tone bin in dB under the tone.
+
+    `toned` and `quiet` are the (supply, rail) bins of runs with and without
+    the tone.  Where the pattern can reach the tone's bin, the quiet run's bins
+    are taken off first.
+    """
+    supply, rail = toned
+    if not clear_of_pattern(frequency):
+        supply, rail = supply - quiet[0], rail - quiet[1]
+    if abs(supply) == 0 or abs(rail) == 0:
+        raise DataError(f"no {frequency_label(frequency)} tone on the supply or the rail")
+    share = abs(quiet[1]) / abs(rail)
+    return 20 * math.log10(abs(supply) / abs(rail)), 20 * math.log10(share) if share > 0 else -math.inf
+
+
+def fall_recovery(time, step, vout):
+    """Time after the falling load edge from which the rail stays within the step bench's band of its last level."""
+    down = crossings(time, step, STEP.STEP_HIGH / 2, rising=False)
+    if down.size != 1:
+        raise DataError(f"step: expected one falling load edge, found {down.size}")
+    final = average(time, vout, time[-1] - STEP.LEVEL_WINDOW, time[-1])
+    first = np.searchsorted(time, down[0], side="right") - 1
+    return settle_time(time[first:], vout[first:], final, STEP.BAND, down[0])
+
+
+def step_figures(time, step, vout):
+    """Undershoot, recovery and overshoot as the step bench gives them, and the recovery after the fall."""
+    return (*STEP.figures(time, step, vout), fall_recovery(time, step, vout))
+
+
+def step_record(path):
+    """Figures of a model step record, and how far the model's gate passes its settled level under the high load."""
+    time, (step, vout, gate) = wrdata.read(path, 3)
+    figures = step_figures(time, step, vout)
+    up = crossings(time, step, STEP.STEP_HIGH / 2, rising=True)[0]
+    down = crossings(time, step, STEP.STEP_HIGH / 2, rising=False)[0]
+    settled = average(time, gate, down - STEP.LEVEL_WINDOW, down)
+    return (*figures, float(gate[(time >= up) & (time <= down)].max() - settled))
+
+
+def transistor_step(folder):
+    """Figures of the transistor step bench's rail with the domain alone."""
+    time, (step, vout, _) = wrdata.read(Path(folder) / "step.dat", 3)
+    return step_figures(time, step, vout)
+
+
+# the sweep
+
+def jobs(corners, inputs, out):
+    """Every run as (key, function, arguments), longest first."""
+    listed = []
+    loads = {corner: bench.pwl(*inputs[corner][2:]) for corner in corners}
+    for frequency in FREQUENCIES:
+        for corner in corners:
+            model, vdd, _, _ = inputs[corner]
+            load = loads[corner]
+            for kind, amplitude in (("tone", AMPLITUDE), ("quiet", 0.0)):
+                folder = out / corner / f"{kind}_{frequency:.0f}"
+                listed.append(((corner, kind, frequency), tone_run, (folder, model, vdd, load, frequency, amplitude)))
+        if frequency == 10e3:
+            for corner in corners:
+                model, vdd, time, current = inputs[corner]
+                listed.append(((corner, "bench"), bench_run, (out / corner / "bench", model, vdd, time, current)))
+    for low, high in LOAD_STEPS:
+        for corner in corners:
+            model, vdd, _, _ = inputs[corner]
+            folder = out / corner / f"step_{low * 1e3:g}_{high * 1e3:g}ma"
+            listed.append(((corner, "step", low, high), step_run, (folder, model, vdd, low, high)))
+    return listed
+
+
+def run_all(listed, workers):
+    results = {}
+    pool = ProcessPoolExecutor(max_workers=workers)
+    try:
+        futures = [(key, pool.submit(function, *arguments)) for key, function, arguments in listed]
+        for key, future in futures:
+            results[key] = future.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
+    return results
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def report(corners, results, transistors, runs, steps):
+    rejections = {}
+    for corner in corners:
+        for frequency in FREQUENCIES:
+            rejections[corner, frequency] = rejection(
+                frequency, results[corner, "tone", frequency], results[corner, "quiet", frequency]
+            )
+    gaps = {corner: rejections[corner, 10e3][0] - results[corner, "bench"] for corner in corners}
+    for corner, gap in gaps.items():
+        if abs(gap) > AGREEMENT:
+            raise DataError(f"{corner}: the sweep's 10 kHz rejection is {gap:+.3f} dB from the model bench's")
+
+    def method(frequency):
+        return "clear" if clear_of_pattern(frequency) else "quiet run subtracted"
+
+    text = [
+        "# Model sweeps",
+        "",
+        f"Fitted runs from {Path(runs).resolve()}, transistor steps from {Path(steps).resolve()}.",
+        "",
+        "## Supply rejection under the clocked domain (dB)",
+        "",
+        table(
+            ["frequency", "tone bin"] + corners,
+            [[frequency_label(f), method(f)] + [f"{rejections[c, f][0]:.2f}" for c in corners] for f in FREQUENCIES],
+        ),
+        "",
+        "## Pattern in the rail's tone bin (dB under the tone)",
+        "",
+        table(
+            ["frequency"] + corners,
+            [[frequency_label(f)] + [f"{rejections[c, f][1]:.1f}" for c in corners] for f in FREQUENCIES],
+        ),
+        "",
+        "## Rejection at 10 kHz, sweep and model bench (dB)",
+        "",
+        table(
+            ["corner", "sweep", "model bench", "difference"],
+            [[c, f"{rejections[c, 10e3][0]:.2f}", f"{results[c, 'bench']:.2f}", f"{gaps[c]:+.3f}"] for c in corners],
+        ),
+        "",
+        "## Load steps on the model",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        for low, high in LOAD_STEPS:
+            undershoot, recovery, overshoot, fall, rise = results[corner, "step", low, high]
+            rows.append([
+                corner,
+                step_label(low, high),
+                f"{undershoot * 1e3:.1f}",
+                f"{recovery * 1e6:.3f}",
+                f"{overshoot * 1e3:.1f}",
+                f"{fall * 1e6:.3f}",
+                f"{rise * 1e3:.1f}",
+            ])
+    header = ["corner", "step", "undershoot (mV)", "recovery (us)", "overshoot (mV)", "recovery after the fall (us)"]
+    text.append(table(header + ["gate past settled (mV)"], rows))
+    low, high = SPECIFIED_STEP
+    rows = []
+    for corner in corners:
+        modelled = results[corner, "step", low, high]
+        measured = transistors[corner]
+        rows.append([corner] + [
+            f"{modelled[index] * scale:{form}} / {measured[index] * scale:{form}}"
+            for index, scale, form in ((0, 1e3, ".1f"), (1, 1e6, ".3f"), (2, 1e3, ".1f"), (3, 1e6, ".3f"))
+        ])
+    text += [
+        "",
+        f"## {step_label(low, high)}, model / transistors",
+        "",
+        table(["corner"] + header[2:], rows),
+        "",
+    ]
+    return "\n".join(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--runs", type=Path, default=SIGNOFF_RUN / "model", help="the model bench's corner folders")
+    parser.add_argument("--steps", type=Path, default=SIGNOFF_RUN / "step", help="the transistor step bench's corner folders")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "sweeps")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2)
+    args = parser.parse_args(argv)
+
+    corners = corner_names(args.runs)
+    inputs = {corner: corner_inputs(args.runs / corner) for corner in corners}
+    transistors = {}
+    for corner in corners:
+        if not (args.steps / corner / "step.dat").is_file():
+            raise DataError(f"{args.steps / corner}: no transistor step record (step.dat) for {corner}")
+        transistors[corner] = transistor_step(args.steps / corner)
+    if not bench.OSDI.is_file():
+        raise DataError(f"no compiled model at {bench.OSDI}: run make model")
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    results = run_all(jobs(corners, inputs, args.out.resolve()), args.jobs)
+    text = report(corners, results, transistors, args.runs, args.steps)
+    (args.out / "sweeps.md").write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        sys.exit(f"sweeps: {error}")

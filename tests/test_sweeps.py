@@ -1,0 +1,243 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.tone import tone
+from measure.wrdata import DataError
+from model import bench, sweeps
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CARD = CASES / "sweeps" / "model.spice"
+
+START = sweeps.SETTLING
+
+
+def write_domain(folder, toggles=(2.505e-6, 3.505e-6)):
+    """A domain.txt of 4 mA with a 5 ns burst at every 5 MHz clock edge, 2 mA high, or 3 mA where q toggles."""
+    time = np.arange(4101) * 1e-9
+    clock = (np.mod(time - 100e-9, 200e-9) < 100e-9) * 1.0
+    q = np.zeros_like(time)
+    for toggle in toggles:
+        q = np.where(time >= toggle, 1.0 - q, q)
+    current = np.full_like(time, 4e-3)
+    for edge in np.arange(100e-9, 4.1e-6, 200e-9):
+        height = 3e-3 if any(0 < toggle - edge < 10e-9 for toggle in toggles) else 2e-3
+        current += height * np.clip(1 - np.abs(time - edge - 5e-9) / 5e-9, 0, None)
+    columns = np.column_stack([time, -current, time, clock, time, q])
+    np.savetxt(Path(folder) / "domain.txt", columns, fmt="%.10e")
+
+
+def corner_folder(path, name="tt"):
+    folder = path / name
+    folder.mkdir(parents=True)
+    shutil.copy(CARD, folder / "model.spice")
+    write_domain(folder)
+    return folder
+
+
+# tone bin against the pattern
+
+@pytest.mark.parametrize(
+    "frequency, periods, clear",
+    [
+        (10e3, 2, True),
+        (1e3, 2, True),
+        (250e3, 2, True),
+        (10e3, 1, True),
+        (20e3, 2, False),
+        (100e3, 2, False),
+        (1e6, 2, False),
+        (3e3, 2, False),
+    ],
+)
+def test_clear_of_pattern(frequency, periods, clear):
+    assert sweeps.clear_of_pattern(frequency, periods) is clear
+
+
+def pattern(time):
+    """Ripple of the 2 us pattern, with a 1 MHz line of 0.5 mV, and sharp bursts at 5 MHz."""
+    bursts = 2e-3 * np.clip(1 - np.abs(np.mod(time, 200e-9) - 10e-9) / 5e-9, 0, None)
+    return 1e-3 * np.cos(2 * np.pi * 500e3 * time) + 0.5e-3 * np.cos(2 * np.pi * 1e6 * time + 0.3) + bursts
+
+
+def bins(frequency, supply_amplitude, rail_amplitude):
+    end = START + 2 / frequency
+    time = np.unique(np.concatenate((np.linspace(0, end, 400001), np.arange(0, end, 1e-9))))
+    wave = np.cos(2 * np.pi * frequency * (time - START))
+    supply = 1.8 + supply_amplitude * wave + 0.5 * pattern(time)
+    rail = 1.0 + rail_amplitude * wave + pattern(time)
+    return tuple(tone(time, signal, frequency, START, 2) for signal in (supply, rail))
+
+
+@pytest.mark.parametrize("frequency", [10e3, 50e3, 250e3, 1e6])
+def test_rejection_of_known_tone_beside_the_pattern(frequency):
+    toned = bins(frequency, 50e-3, 0.25e-3)
+    quiet = bins(frequency, 0.0, 0.0)
+    rejection, share = sweeps.rejection(frequency, toned, quiet)
+    assert rejection == pytest.approx(20 * math.log10(200), abs=0.01)
+    if sweeps.clear_of_pattern(frequency):
+        assert share < -60
+    else:
+        assert share == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_pattern_falls_on_the_bin_at_1_mhz():
+    toned = bins(1e6, 50e-3, 0.25e-3)
+    assert abs(20 * math.log10(abs(toned[0]) / abs(toned[1])) - 20 * math.log10(200)) > 3
+
+
+def test_rejection_is_supply_over_rail():
+    toned = bins(10e3, 0.25e-3, 50e-3)
+    assert sweeps.rejection(10e3, toned, bins(10e3, 0.0, 0.0))[0] == pytest.approx(-20 * math.log10(200), abs=0.01)
+
+
+def test_rejection_without_a_tone_fails():
+    quiet = bins(1e6, 0.0, 0.0)
+    with pytest.raises(DataError, match="no 1 MHz tone"):
+        sweeps.rejection(1e6, quiet, quiet)
+
+
+# load steps
+
+def rail_step(droop=0.1, kick=0.08, tau=0.4e-6, regulation=0.012):
+    """Rail of 1.0 V that droops at a 2 us load edge, settles 12 mV low, and kicks up at 12 us."""
+    time = np.linspace(0, 22e-6, 22001)
+    step = np.interp(time, [0, 2e-6, 2.001e-6, 12e-6, 12.001e-6, 22e-6], [0, 0, 1.8, 1.8, 0, 0])
+    after_up = np.clip(time - 2.001e-6, 0, None)
+    after_down = np.clip(time - 12.001e-6, 0, None)
+    vout = np.where(time <= 2.001e-6, 1.0, 1.0 - regulation - (droop - regulation) * np.exp(-after_up / tau))
+    vout = np.where(time <= 12.001e-6, vout, 1.0 + (kick - regulation) * np.exp(-after_down / tau))
+    return time, step, vout
+
+
+@pytest.mark.parametrize("tau", [0.4e-6, 1.2e-6])
+def test_fall_recovery_of_known_rail(tau):
+    time, step, vout = rail_step(tau=tau)
+    # from 68 mV over the final level to 10 mV, after the edge's mid-point
+    assert sweeps.fall_recovery(time, step, vout) == pytest.approx(0.5e-9 + tau * math.log(6.8), rel=1e-2)
+
+
+def test_step_figures_with_reversed_edges_fail():
+    time, step, vout = rail_step()
+    with pytest.raises(DataError, match="rising then one falling"):
+        sweeps.step_figures(time, 1.8 - step, vout)
+
+
+def test_fall_recovery_needs_one_falling_edge():
+    time, step, vout = rail_step()
+    with pytest.raises(DataError, match="one falling load edge"):
+        sweeps.fall_recovery(time, np.where(time > 12e-6, 1.8, step), vout)
+
+
+def test_step_record_of_known_rail(tmp_path):
+    time, step, vout = rail_step()
+    # the gate settles 0.1 V up under the load, after passing that level by 50 mV
+    gate = 1.2 + 0.1 * step / 1.8 + 0.05 * np.exp(-(((time - 2.3e-6) / 0.1e-6) ** 2))
+    np.savetxt(tmp_path / "sweep_step.txt", np.column_stack([time, step, time, vout, time, gate]), fmt="%.10e")
+    undershoot, recovery, overshoot, fall, rise = sweeps.step_record(tmp_path / "sweep_step.txt")
+    assert undershoot == pytest.approx(0.1, abs=5e-4)
+    assert recovery == pytest.approx(0.4e-6 * math.log(8.8), rel=1e-2)
+    assert overshoot == pytest.approx(0.08, abs=5e-4)
+    assert fall == pytest.approx(0.4e-6 * math.log(6.8), rel=1e-2)
+    assert rise == pytest.approx(0.05, abs=1e-3)
+
+
+# inputs
+
+def test_model_card_is_read():
+    path, params = sweeps.read_model(CARD.parent)
+    assert path == CARD
+    assert params["vdd0"] == 1.8
+    assert params["cr"] == pytest.approx(2.0198495e-10)
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda text: text.replace("gm1=0.000206842473", "gm1=abc"), "not a parameter"),
+        (lambda text: text.replace(" cr=2.0198495e-10", ""), "leaves out cr"),
+        (lambda text: text.replace("gin=", "gin "), "not a parameter"),
+        (lambda text: text + text.splitlines()[1] + "\n", "exactly one card"),
+        (lambda text: text.replace("khoquietrail_fit", "other"), "exactly one card"),
+        (lambda text: "", "exactly one card"),
+    ],
+)
+def test_garbled_model_card_fails(tmp_path, edit, message):
+    (tmp_path / "model.spice").write_text(edit(CARD.read_text()))
+    with pytest.raises(DataError, match=message):
+        sweeps.read_model(tmp_path)
+
+
+def test_missing_model_card_fails(tmp_path):
+    with pytest.raises(DataError, match="no such file"):
+        sweeps.read_model(tmp_path)
+
+
+def test_corner_inputs_of_a_written_run(tmp_path):
+    model, vdd, time, current = sweeps.corner_inputs(corner_folder(tmp_path))
+    assert model == (tmp_path / "tt" / "model.spice").resolve()
+    assert vdd == 1.8
+    assert time[0] == 0 and time[-1] == pytest.approx(bench.PATTERN)
+    # ten bursts of 5 ns in the period, eight of 2 mA and two of 3 mA
+    assert bench.mean(time, current) - 4e-3 == pytest.approx((8 * 2e-3 + 2 * 3e-3) * 5e-9 / 2e-6, rel=0.1)
+
+
+@pytest.mark.parametrize("content", [(CASES / "garbled.dat").read_text(), ""])
+def test_garbled_domain_record_fails(tmp_path, content):
+    folder = corner_folder(tmp_path)
+    (folder / "domain.txt").write_text(content)
+    with pytest.raises(DataError):
+        sweeps.corner_inputs(folder)
+
+
+def test_domain_record_with_a_wrong_pattern_fails(tmp_path):
+    folder = corner_folder(tmp_path)
+    write_domain(folder, toggles=(2.305e-6, 2.905e-6, 3.305e-6, 3.905e-6))
+    with pytest.raises(DataError, match="toggled 4 times"):
+        sweeps.corner_inputs(folder)
+
+
+def test_corners_found(tmp_path):
+    for name in ("ff_hot_high", "tt", "extra", "ss_cold", "ff_hot"):
+        (tmp_path / name).mkdir()
+    assert sweeps.corner_names(tmp_path) == ["tt", "ss_cold", "ff_hot", "ff_hot_high", "extra"]
+
+
+def test_missing_corner_fails(tmp_path):
+    for name in ("tt", "ss_cold", "ff_hot"):
+        corner_folder(tmp_path, name)
+    done = subprocess.run(
+        [sys.executable, ROOT / "model" / "sweeps.py", "--runs", tmp_path, "--out", tmp_path / "out"],
+        capture_output=True,
+        text=True,
+    )
+    assert done.returncode != 0
+    assert "no fitted run for ff_hot_high" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_runs_folder_fails(tmp_path):
+    with pytest.raises(DataError, match="no folder of fitted model runs"):
+        sweeps.corner_names(tmp_path / "none")
+
+
+# the model itself
+
+def test_sweep_agrees_with_the_model_bench_at_10_khz(tmp_path):
+    if not bench.OSDI.is_file():
+        pytest.fail(f"no compiled model at {bench.OSDI}: run make model")
+    model, vdd, time, current = sweeps.corner_inputs(corner_folder(tmp_path))
+    load = bench.pwl(time, current)
+    toned = sweeps.tone_run(tmp_path / "tone", model, vdd, load, 10e3, sweeps.AMPLITUDE)
+    quiet = sweeps.tone_run(tmp_path / "quiet", model, vdd, load, 10e3, 0.0)
+    rejection, share = sweeps.rejection(10e3, toned, quiet)
+    assert abs(toned[0]) == pytest.approx(sweeps.AMPLITUDE, rel=0.01)
+    reference = sweeps.bench_run(tmp_path / "bench", model, vdd, time, current)
+    assert rejection == pytest.approx(reference, abs=sweeps.AGREEMENT)
+    assert share < -40
