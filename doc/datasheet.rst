@@ -764,11 +764,11 @@ model with the transistors on supply rejection. The figures of run M follow.
 The model is valid around the operating point and for load steps within 0 to
 4 mA. Its follower is fitted up to 8 mA, and its gate is not clipped at the
 supply, so dropout, start-up and loads beyond 8 mA are outside it. At 1 MHz it
-is 1.3 to 1.7 dB more optimistic than the transistors, because it leaves out
-the pole of the OTA's mirror. The stretch row model_psrr_1m, at least 30 dB
-at 1 MHz, is not met at any corner (Design failures, Rejection at 1 MHz). The
-model's rejection against frequency under the clocked domain and its load
-steps at every corner are in Model sweeps.
+is 1.3 to 1.7 dB more optimistic than the transistors. The stretch row
+model_psrr_1m, at least 30 dB at 1 MHz, is not met at any corner (Design
+failures, Supply rejection at 1 MHz). The model's rejection against frequency
+under the clocked domain and its load steps at every corner are in Model
+sweeps.
 
 Crossings
 ---------

@@ -250,3 +250,254 @@ model 3.5 to 4.4 dB off the transistors at 100 kHz at tt and ss_cold. The same
 deck run by hand, without the sign-off's settings, was right, which hid the
 fault. abstol is back at its default, reltol = 1e-6 and vntol = 1e-10 stay, and
 the model bench now stops when source stepping fails.
+
+Supply rejection at 1 MHz
+-------------------------
+
+The stretch row model_psrr_1m asks for 30 dB of supply rejection at 1 MHz and 4
+mA, from the model. At 1 MHz the loop gain is below one, because the unity-gain
+frequency (0.59 to 0.92 MHz on the schematic) is held below the follower pole
+with 200 pF of domain capacitance (1.4 to 2.4 MHz) for the phase margin. The
+rail's rejection there is close to the follower's own, gds5 / (gm5 + gmb5). A
+50 um finger of nfet_03v3_nvt at L = 0.5 um carries 0.42 mA at tt with gm5 =
+4.8 mS, gmb5 = 0.28 mS and gds5 = 0.47 mS, so about 0.09 of the ripple reaches
+VOUT, which is 21 dB. The specification fixes the device and its length, so the
+ratio can move only a little, through the width.
+
+Three attempts were made in the regulator. Each was run on the core's
+schematic, in a copy of the project whose configuration has no ``layout`` key
+for the core, one bench at one corner at a time::
+
+    signoff sim -j 1 signoff/khoquietrail.toml BENCH --corner CORNER --out FOLDER
+
+The psrr bench prints psrr_1m_db beside its two rows. The figures of the
+unchanged schematic are the reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unchanged schematic
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - psrr_10k, psrr_100k (dB)
+     - 47.9, 38.2
+     - 46.8, 36.7
+     - 48.7, 39.5
+     - 48.1, 36.1
+   * - rejection at 1 MHz (dB)
+     - 21.4
+     - 21.1
+     - 21.7
+     - 20.6
+   * - phase_margin (deg)
+     - 58.5
+     - 61.3
+     - 55.4
+     - 58.6
+   * - undershoot (mV)
+     -
+     -
+     - 109.3
+     - 111.8
+   * - burst_rail (V)
+     -
+     - 0.859
+     -
+     - 0.828
+   * - model_psrr_1m (dB), model bench
+     - 22.9
+     -
+     -
+     - 22.1
+
+Filter in the follower's drain supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The follower's drain was fed from VDD through 20 parallel stripes of
+res_high_po, W = 5.73 um and L = 21.5 um (66 Ohm at tt). Their 115 um of width
+carries 11 mA, the 4 mA load with its 7 mA bursts, at 96 uA/um, inside the
+kit's preferred 100 uA/um. The drain node was tied to VSS by cap_mim_m3_1 in
+two sizes. Five units (9.1 pF) are what the core's area budget leaves (0.051 of
+0.06 mm²). 4800 units (8.7 nF, a pole near 300 kHz, 4.3 mm² of plate) were run
+only to show what the filter would give if the area were free.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drain capacitor
+     - 1 MHz, tt / ss_cold / ff_hot / ff_hot_high (dB)
+     - psrr_10k, psrr_100k at tt (dB)
+     - phase_margin, tt and worst (deg)
+     - undershoot at ff_hot (mV)
+     - burst_rail at ss_cold (V)
+   * - 9.1 pF
+     - 19.8 / 19.4 / 20.1 / 18.6
+     - 47.5, 36.7
+     - 58.2, 55.2 at ff_hot
+     - 127.9
+     - 0.813
+   * - 8.7 nF
+     - 29.6 / 30.9 / 28.2 / 30.7
+     - 47.4, 36.5
+     - 58.6, 55.5 at ff_hot
+     - 110.5
+     - 0.858
+
+The buildable filter has its pole near 270 MHz and does nothing at 1 MHz. Its
+0.3 V drop leaves the follower 0.4 V of drain voltage at ss_cold (drain node at
+1.40 V), which raises gds5 and costs 1.6 to 2.0 dB, and the heavy bursts take
+the rail to 0.813 V, below burst_rail's 0.82 V. Even the 8.7 nF filter misses
+30 dB at tt and ff_hot. A pole a few hundred kilohertz down behind a drop of
+0.3 V needs nanofarads, more than 400 times the area that is left, so the
+attempt is out of reach.
+
+Higher unity-gain frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cc was cut from 19 units (34.5 pF) to 13 units (23.6 pF) and to 7 units (12.7
+pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc
+     - unity gain at tt (MHz)
+     - 1 MHz, tt / ss_cold / ff_hot / ff_hot_high (dB)
+     - psrr_10k, psrr_100k at tt (dB)
+     - phase_margin, tt and worst (deg)
+     - undershoot at ff_hot (mV)
+   * - 23.6 pF
+     - 1.08
+     - 22.5 / 21.9 / 23.3 / 21.2
+     - 48.0, 40.7
+     - 47.9, 44.3 at ff_hot
+     - 109.7
+   * - 12.7 pF
+     - 1.76
+     - 25.8 / not run / not run / 23.8
+     - 48.2, 44.0
+     - 28.6, 24.6 at ff_hot
+     - 111.1
+
+The first step already breaks phase_margin at tt, and the second gains only 4.5
+dB. Lifting the follower's 21 dB to 30 dB by the loop alone needs a loop gain
+near 2 at 1 MHz, so a unity-gain frequency near 3 MHz, above the follower pole
+with 200 pF of domain capacitance. The specification also places the unity-gain
+frequency near 0.7 to 1 MHz. The attempt is out of reach.
+
+Native cascode with a filtered gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A native cascode (nfet_03v3_nvt, 20 fingers of 50 um, L = 0.9 um) was placed
+between VDD and the follower's drain. Its gate is fed from VDD through ten
+res_high_po stripes (W = 0.35 um, L = 100 um, 1.0 MOhm at tt) and held by two
+cap_mim_m3_1 units (3.6 pF) to VSS, so it rests at VDD and carries no DC
+current. At L = 0.9 um its threshold with the body at VSS is near +0.23 V, so
+it saturates with its gate at VDD. At L = 0.5 um the threshold is near -0.07 V,
+and it sits at the edge of saturation. In scratch runs with a faster gate
+filter (a third of the resistance) L = 0.5 um gave 27.1 to 28.6 dB at tt,
+against 32.6 dB at L = 0.9 um. The follower's drain rests at 1.29 V at ss_cold
+and 1.60 V at ff_hot. At 1 MHz the cascode's gate is 20 dB below the supply
+ripple at tt and the follower's drain 16.6 dB below it. The gate's attenuation
+flattens above 100 kHz, which points to the cascode's gate-drain capacitance
+against the 3.6 pF.
+
+With the follower unchanged at 500 um the rejection at 1 MHz was 34.7, 34.9,
+33.8 and 34.2 dB at tt, ss_cold, ff_hot and ff_hot_high, but burst_rail fell to
+0.798 V at ff_hot_high. In the first 145 pC burst the cascode's gate-source
+voltage rises with the current from about 0.7 to 7.7 mA, the follower's drain
+falls by 0.25 V, and gds5, about a tenth of gm5, passes some 25 mV of it to the
+rail, which lost 30 mV against the unchanged schematic. A wider cascode (40
+fingers, 0.801 V), a shorter one (30 fingers at L = 0.7 um, 0.804 V), more
+capacitance on its gate (6 and 12 units, 0.801 and 0.802 V) and a 750 um
+follower (0.8195 V) did not restore the row. A 1000 um follower (20 fingers)
+did, and every transistor row then held at every corner that was run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower 1000 um with cascode
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - psrr_10k, psrr_100k (dB)
+     - 47.1, 41.4
+     - 45.8, 40.5
+     - 48.2, 42.2
+     - 47.2, 41.7
+   * - rejection at 1 MHz (dB)
+     - 34.2
+     - 34.7
+     - 33.8
+     - 34.3
+   * - phase_margin (deg)
+     - 58.1
+     - 60.9
+     - 55.1
+     - 58.2
+   * - undershoot (mV), recovery (us)
+     - 99.7, 0.46
+     - 91.7, 0.56
+     - 111.4, 0.37
+     - 113.0, 0.63
+   * - startup (us)
+     - 11.8
+     - 13.9
+     - 10.2
+     - 12.9
+   * - burst_rail (V), main_rail (mV)
+     - 0.851, 0.44
+     - 0.863, 1.52
+     - 0.832, 1.38
+     - 0.832, 1.62
+   * - vout_high, vout_low (V), 30 samples
+     - 1.0021, 0.9990
+     - 1.0015, 0.9982
+     - 1.0029, 0.9999
+     -
+   * - model_psrr_1m (dB), model bench
+     - 36.2
+     - 36.4
+     - 35.9
+     - 35.9
+   * - model_agreement (dB)
+     - 4.20
+     - 4.10
+     - 4.17
+     - 3.82
+   * - model_rejection_10k (dB)
+     - 42.9
+     - 38.5
+     - 45.2
+     - 44.4
+
+iq was 230.1 uA and main_rejection_10k 46.5 dB at tt, and bias_start and
+startup_off held at the four corners. main_domain at ss_cold kept the 5 and 112
+pattern errors of the unchanged schematic. Start-up is 3.8 to 6.0 us slower at
+tt, ss_cold and ff_hot_high, because the cascode's gate follows the supply ramp
+through the filter. The dc rows do not run at ff_hot_high.
+
+The model bench, fitted to this core, prints 35.9 to 36.4 dB at 1 MHz, but
+misses model_agreement by 0.8 to 1.2 dB at every corner and model_rejection_10k
+at ss_cold. The model's follower has a single drain conductance to VDD, fitted
+from DC sweeps in which the cascode's gate follows the supply, so it cannot
+show a drain that is quiet only above some 50 kHz.
+
+Conclusion
+~~~~~~~~~~
+
+On the transistors the native cascode meets 30 dB at 1 MHz at every corner
+that was run, with 33.8 dB at ff_hot the worst, and no other transistor row
+breaks. It is not applied. The row is judged on the model, and the model
+needs a cascode stage (its gain, its output conductance and the gate filter's
+pole) before model_agreement holds again. The change also adds a block to the
+follower and doubles the pass device, so it needs a design review, a drawn
+layout within the 0.06 mm² budget (10 more pass fingers, 20 cascode fingers,
+ten resistor stripes and two MIM units beside 0.009 mm² of room), LVS and an
+extracted run. Until then model_psrr_1m stays unmet. The model bench gives
+22.9 dB at tt and 22.1 dB at ff_hot_high on the present schematic, and the
+best that the present topology reaches on the transistors is 25.8 dB at tt,
+at the cost of its phase margin.

@@ -33,7 +33,7 @@ The IP holds no logic, so it has no logic flow, logic bench or logic fault. The 
 
 ## Results
 
-The regulator's rows come from one whole run of `signoff run signoff/khoquietrail.toml` (through `make signoff`), in which the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only) and the bypass array, the rail strap and the sense line are the schematic. The model rows are the model bench's, fitted in the same run from the extracted core. The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
+The regulator's rows come from one whole run of `signoff run signoff/khoquietrail.toml` (through `make signoff`), in which the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only) and the bypass array, the rail strap and the sense line are the schematic. The model rows are the model bench's, fitted in the same run from the extracted core, and their schematic column is from `signoff sim signoff/khoquietrail.toml model` at each corner on that copy. The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | ff_hot_high | Schematic, worst |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The regulator's rows come from one whole run of `signoff run signoff/khoquietrai
 | model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 46.20 | 44.38 | 47.59 | 46.87 | 44.47 |
 | model_psrr_1m, 4 mA, from the model (stretch) | model | at least 30 dB | 22.6 | 22.2 | 23.1 | 21.9 | 22.1 |
 
-main_rejection_10k did not finish in that run: with every other bench and two other simulations sharing the machine's eight cores, ngspice passed its time-out of 20 minutes. The figure in the table is from `signoff sim signoff/khoquietrail.toml switching_10k --corner tt` of the same design, run alone on the extracted core, and the bench's time-out is now 30 minutes. The stretch row model_psrr_1m is unmet and printed, and stays in `signoff/pending` with its three recorded attempts.
+main_rejection_10k did not finish in that run: with every other bench and two other simulations sharing the machine's eight cores, ngspice passed its time-out of 20 minutes. The figure in the table is from `signoff sim signoff/khoquietrail.toml switching_10k --corner tt --out build/datasheet/switching_10k` on the same extracted core, which took 18 min 37 s beside other simulations, and the bench's time-out is now 30 minutes. The stretch row model_psrr_1m is unmet and printed, and stays in `signoff/pending` with its three recorded attempts.
 
 The drawn core alone is signed off by `signoff run signoff/core.toml`: zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (76 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 47.8, 46.8, 48.6 and 48.0 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, and the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts).
 
@@ -78,7 +78,7 @@ The plots come from the extracted run, through `make plots`.
 
 The switching bench runs two regulators under the same 25 MHz clock, one with bursts of 145 pC a clock edge and one with 76 pC. At ss_cold the domain miscounts under both, because the kit's cells at ss and -10 C need at least 1.02 V on a stiff rail to count at 25 MHz, while the rail is held at 1.00 V. The row stays open after three recorded attempts in the regulator (doc/failures.rst, and `signoff/pending`).
 
-The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.96 dB, from a whole run of `signoff run signoff/khoquietrail.toml` in a clean clone, which reproduced every other figure of the table. On the schematic it is 47.03 dB, from the whole schematic run. A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
+The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.96 dB (224.3 uV of tone on the rail, and the domain counts without error), from that run. On the schematic it is 47.03 dB, from the whole schematic run. A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
 
 The follower pole with no load and 200 pF of domain capacitance falls under its 1.8 MHz budget at ss_cold and ff_hot_high. The phase margin holds there, because the unity-gain frequency falls with it.
 
