@@ -20,6 +20,8 @@ OSDI = ROOT / "build" / "model" / "khoquietrail.osdi"
 SLEW_STEP = 0.3
 SLEW_LEVELS = (0.05, 0.25)
 SLEW_START = 0.5e-6
+SLEW_ROUNDS = 6
+SLEW_AGREEMENT = 0.005
 
 # lines of an ngspice log that void a run
 FAILURES = ("error", "fatal", "unrecognized parameter", "out of bounds", "singular", "timestep too small", "source stepping failed")
@@ -130,7 +132,6 @@ def characterise(folder, circuit, vdd, temp):
     """Fit every parameter of the model from the fit decks run on `circuit`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    ut = fit.thermal_voltage(temp)
     fields = {"circuit": str(circuit), "vdd": f"{vdd:.6g}"}
 
     simulate("fit_op.sp", folder, fields)
@@ -182,18 +183,18 @@ def fit_records(folder, vdd, temp, fields):
 
     # the tail: the model's own rise against the core's, scaled until they agree
     params.update(cc=fit.GATE_SCALE, cr=cr, vos=0.0, ibias=0.0)
-    model_slew = None
-    for _ in range(4):
+    model_folder = folder / "slew_model"
+    model_folder.mkdir(exist_ok=True)
+    for _ in range(SLEW_ROUNDS):
         params["vos"], params["ibias"] = fit.closed_loop(params, points, vdd, ut)
-        model_folder = folder / "slew_model"
-        model_folder.mkdir(exist_ok=True)
         core = model_core(model_folder, params)
         simulate("fit_slew.sp", model_folder, dict(fields, circuit=str(core)))
         model_slew = read_slew(model_folder)
-        params["itail"] *= slew / model_slew
-        if abs(slew / model_slew - 1) < 0.005:
+        if abs(slew / model_slew - 1) < SLEW_AGREEMENT:
             break
-    params["vos"], params["ibias"] = fit.closed_loop(params, points, vdd, ut)
+        params["itail"] *= slew / model_slew
+    else:
+        raise DataError(f"tail fit: the model's rise stays {model_slew / slew - 1:+.1%} off the core's after {SLEW_ROUNDS} rounds")
 
     quality = {
         "follower_error": follower_error,
