@@ -198,14 +198,10 @@ command shown, from the project's root.
      - Source
      - Figures
    * - S
-     - ``make signoff``, which runs ``signoff run signoff/khoquietrail.toml``
+     - ``make test``, which runs ``signoff run signoff/khoquietrail.toml``
+       and ``signoff run signoff/core.toml``
      - extracted core, model
-     - every row but main_rejection_10k, at every corner, the model bench
-       included
-   * - T
-     - ``signoff sim signoff/khoquietrail.toml switching_10k --corner tt --out build/datasheet/switching_10k``
-     - extracted core
-     - main_rejection_10k
+     - every row at every corner, the model bench included
    * - H
      - ``signoff run --only spec`` on a copy of signoff/khoquietrail.toml
        without the core's layout key
@@ -241,11 +237,9 @@ command shown, from the project's root.
      - model fitted from the extracted core
      - model rows and the dashed curves
 
-Run S is the last whole sign-off run of the extracted core, left in
-build/signoff/khoquietrail. Its switching_10k bench passed its time-out of 20
-minutes while every other bench shared the machine, so main_rejection_10k is
-taken from run T, the same bench run by itself on the same design. The bench's
-time-out is now 30 minutes.
+Run S is the whole sign-off run that .ci/run made in a clean clone of the
+project with an empty HOME. Its switching_10k bench took 19 min 16 s beside
+the other benches.
 
 The step bench's parameters ``steady`` and ``added`` are the reference
 currents of the sink before the step and added by it, a tenth of the load (50
@@ -355,7 +349,7 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
      - dB
      - at least 40
      - extracted core
-     - T
+     - S
    * - Load step undershoot
      - 0.5 to 4 mA, 1 ns edges, no and 200 pF domain capacitance
      - 89.0
@@ -512,7 +506,7 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
      - M
    * - Supply rejection at 10 kHz under the clocked domain (model_rejection_10k)
      - 50 mV tone on VDD, domain clocked at 5 MHz, 4 mA mean
-     - 44.38
+     - 44.39
      - 46.20
      - 47.59
      - dB
@@ -597,7 +591,7 @@ follows.
    :widths: 40 20 20 20
 
    * - Row
-     - Extracted core (S, T)
+     - Extracted core (S)
      - Schematic (H)
      - Unit
    * - vout_low, vout_high
@@ -712,7 +706,7 @@ Domain miscounts at ss_cold).
 main_rejection_10k is measured at tt only, from a 210 us transient of the
 whole regulator under the domain clocked at 5 MHz with a 50 mV, 10 kHz tone on
 VDD. The tone on the rail is 224.3 uV (46.96 dB), and the domain counts
-without error (run T). Other corners of that figure come from the model.
+without error (run S). Other corners of that figure come from the model.
 
 Model
 -----
@@ -757,7 +751,7 @@ model with the transistors on supply rejection. The figures of run M follow.
      - 20.44, 21.89
    * - Supply rejection at 10 kHz under the clocked domain, model (dB)
      - 46.20
-     - 44.38
+     - 44.39
      - 47.59
      - 46.87
 

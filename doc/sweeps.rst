@@ -50,10 +50,11 @@ printed and written to ``sweeps.md`` in the output folder.
 Every ngspice run uses one thread. With two jobs the whole sweep took 7 min
 19 s on a shared machine.
 
-The tables below are from ``make sweeps`` on the whole sign-off run of the
-README's results table (``make signoff``), whose model bench fitted the model
-from the extracted core at each corner. The transistor step figures come from
-the step bench of the same run, in build/signoff/khoquietrail/spec/step.
+The tables below are from model/sweeps.py, as ``make sweeps`` runs it, on the
+whole sign-off run of the README's results table, which .ci/run made in a
+clean clone and whose model bench fitted the model from the extracted core at
+each corner. The transistor step figures come from the step bench of the same
+run.
 
 Supply rejection
 ----------------
@@ -99,61 +100,61 @@ deck without the grid gave the bench's figure to 0.01 dB.
      - clear
      - 46.74
      - 45.29
-     - 47.86
-     - 47.58
+     - 47.85
+     - 47.59
    * - 2 kHz
      - clear
      - 46.72
      - 45.26
-     - 47.85
+     - 47.84
      - 47.56
    * - 5 kHz
      - clear
      - 46.59
-     - 45.05
+     - 45.06
      - 47.78
-     - 47.39
+     - 47.40
    * - 10 kHz
      - clear
      - 46.17
-     - 44.38
+     - 44.39
      - 47.54
      - 46.85
    * - 20 kHz
      - quiet run subtracted
      - 44.82
      - 42.43
-     - 46.70
-     - 45.17
+     - 46.69
+     - 45.18
    * - 25 kHz
      - clear
      - 44.02
-     - 41.38
+     - 41.39
      - 46.15
      - 44.24
    * - 50 kHz
      - clear
      - 40.25
-     - 36.99
+     - 37.00
      - 43.21
-     - 40.10
+     - 40.11
    * - 100 kHz
      - quiet run subtracted
      - 35.14
-     - 31.71
-     - 38.54
+     - 31.72
+     - 38.53
      - 34.87
    * - 125 kHz
      - clear
      - 33.40
      - 30.01
-     - 36.83
+     - 36.82
      - 33.13
    * - 200 kHz
      - quiet run subtracted
      - 29.80
      - 26.67
-     - 33.15
+     - 33.14
      - 29.63
    * - 250 kHz
      - clear
@@ -164,14 +165,14 @@ deck without the grid gave the bench's figure to 0.01 dB.
    * - 500 kHz
      - quiet run subtracted
      - 24.21
-     - 22.24
+     - 22.25
      - 26.71
      - 24.56
    * - 1 MHz
      - quiet run subtracted
      - 22.13
      - 20.97
-     - 23.70
+     - 23.69
      - 22.89
 
 .. list-table:: Pattern in the VOUT tone bin, against the tone (dB)
@@ -183,60 +184,60 @@ deck without the grid gave the bench's figure to 0.01 dB.
      - ff_hot
      - ff_hot_high
    * - 1 kHz
-     - -124.8
-     - -123.3
+     - -126.8
+     - -124.2
      - -94.2
      - -110.5
    * - 2 kHz
-     - -102.3
-     - -114.3
-     - -97.9
      - -101.6
+     - -114.1
+     - -98.0
+     - -101.5
    * - 5 kHz
-     - -119.9
-     - -114.3
-     - -93.7
-     - -115.5
+     - -118.1
+     - -116.1
+     - -93.6
+     - -114.9
    * - 10 kHz
      - -117.5
-     - -113.6
+     - -113.7
      - -94.6
-     - -112.2
+     - -112.1
    * - 20 kHz
-     - -125.7
-     - -125.9
+     - -125.6
+     - -125.8
      - -102.9
-     - -121.6
+     - -121.7
    * - 25 kHz
-     - -122.0
-     - -117.0
+     - -121.9
+     - -116.9
      - -94.3
-     - -113.3
+     - -113.4
    * - 50 kHz
-     - -142.5
-     - -165.3
-     - -141.4
-     - -148.3
+     - -141.5
+     - -149.0
+     - -147.1
+     - -142.3
    * - 100 kHz
-     - -164.9
-     - -151.7
-     - -151.9
-     - -146.9
+     - -150.1
+     - -155.5
+     - -149.8
+     - -151.0
    * - 125 kHz
-     - -162.1
-     - -155.4
-     - -154.2
-     - -146.5
-   * - 200 kHz
-     - -129.9
-     - -134.0
-     - -126.0
-     - -130.7
-   * - 250 kHz
+     - -145.3
+     - -152.1
+     - -149.0
      - -155.7
-     - -159.5
-     - -150.9
-     - -156.0
+   * - 200 kHz
+     - -129.7
+     - -134.0
+     - -126.4
+     - -130.6
+   * - 250 kHz
+     - -153.7
+     - -162.2
+     - -161.1
+     - -152.8
    * - 500 kHz
      - -49.0
      - -64.8
@@ -258,8 +259,8 @@ deck without the grid gave the bench's figure to 0.01 dB.
      - 46.17
      - 46.20
    * - ss_cold
-     - 44.38
-     - 44.38
+     - 44.39
+     - 44.39
    * - ff_hot
      - 47.54
      - 47.59
@@ -277,7 +278,7 @@ the model bench's small-signal figure at a steady 4 mA (psrr_1m_db), which was
 
 Under the domain the model's rejection lies under its small-signal figure at
 a steady 4 mA from the same runs (psrr_10k_model_db and psrr_100k_model_db),
-by 1.08 to 2.44 dB at 10 kHz and by 0.65 to 4.65 dB at 100 kHz, the most at
+by 1.08 to 2.43 dB at 10 kHz and by 0.66 to 4.64 dB at 100 kHz, the most at
 ss_cold.
 
 Load steps
@@ -339,7 +340,7 @@ the last 0.5 us of the record.
      - 149.6
      - 0.816
      - 137.9
-     - 0.753
+     - 0.752
    * - ss_cold
      - 0 to 1 mA
      - 71.8
@@ -385,7 +386,7 @@ the last 0.5 us of the record.
    * - ff_hot_high
      - 0 to 4 mA
      - 140.7
-     - 0.800
+     - 0.799
      - 128.7
      - 0.738
    * - ff_hot_high

@@ -33,7 +33,7 @@ The IP holds no logic, so it has no logic flow, logic bench or logic fault. The 
 
 ## Results
 
-The regulator's rows come from one whole run of `signoff run signoff/khoquietrail.toml` (through `make signoff`), in which the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only) and the bypass array, the rail strap and the sense line are the schematic. The model rows are the model bench's, fitted in the same run from the extracted core, and their schematic column is from `signoff sim signoff/khoquietrail.toml model` at each corner on that copy. The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
+The regulator's rows come from one whole run of `signoff run signoff/khoquietrail.toml`, the one that `.ci/run` made in a clean clone with an empty HOME, in which the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only) and the bypass array, the rail strap and the sense line are the schematic. The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key. The model rows are the model bench's, fitted in the same run from the extracted core, and their schematic column is from `signoff sim signoff/khoquietrail.toml model` at each corner on that copy. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | ff_hot_high | Schematic, worst |
 |---|---|---|---|---|---|---|---|
@@ -53,12 +53,12 @@ The regulator's rows come from one whole run of `signoff run signoff/khoquietrai
 | main_domain, pattern errors, 145 pC and 76 pC bursts | switching | 0 | 0, 0 | 6, 112 | 0, 0 | 0, 0 | 112 |
 | burst_rail, lowest rail under bursts (own row) | switching | at least 0.82 V | 0.849 | 0.859 | 0.830 | 0.828 | 0.828 |
 | model_agreement, model less transistors at 100 kHz, 4 mA | model | at most 3 dB | 0.25 | 0.23 | 0.34 | 0.25 | 0.22 |
-| model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 46.20 | 44.38 | 47.59 | 46.87 | 44.47 |
+| model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 46.20 | 44.39 | 47.59 | 46.87 | 44.47 |
 | model_psrr_1m, 4 mA, from the model (stretch) | model | at least 30 dB | 22.6 | 22.2 | 23.1 | 21.9 | 22.1 |
 
-main_rejection_10k did not finish in that run: with every other bench and two other simulations sharing the machine's eight cores, ngspice passed its time-out of 20 minutes. The figure in the table is from `signoff sim signoff/khoquietrail.toml switching_10k --corner tt --out build/datasheet/switching_10k` on the same extracted core, which took 18 min 37 s beside other simulations, and the bench's time-out is now 30 minutes. The stretch row model_psrr_1m is unmet and printed, and stays in `signoff/pending` with its three recorded attempts.
+main_rejection_10k took 19 min 16 s of that run, beside the other benches on eight cores, so its bench's time-out is 30 minutes. The stretch row model_psrr_1m is unmet and printed, and stays in `signoff/pending` with its three recorded attempts.
 
-The drawn core alone is signed off by `signoff run signoff/core.toml`: zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (76 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 47.8, 46.8, 48.6 and 48.0 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, and the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts).
+The drawn core alone is signed off by `signoff run signoff/core.toml`: zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (76 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 47.8, 46.8, 48.6 and 48.0 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts), and the mirror fault by model_rejection_10k (Model, below).
 
 Other figures of the extracted run:
 
@@ -78,7 +78,7 @@ The plots come from the extracted run, through `make plots`.
 
 The switching bench runs two regulators under the same 25 MHz clock, one with bursts of 145 pC a clock edge and one with 76 pC. At ss_cold the domain miscounts under both, because the kit's cells at ss and -10 C need at least 1.02 V on a stiff rail to count at 25 MHz, while the rail is held at 1.00 V. The row stays open after three recorded attempts in the regulator (doc/failures.rst, and `signoff/pending`).
 
-The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.96 dB (224.3 uV of tone on the rail, and the domain counts without error), from that run. On the schematic it is 47.03 dB, from the whole schematic run. A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
+The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.96 dB (224.3 uV of tone on the rail, and the domain counts without error), from the run of the table. On the schematic it is 47.03 dB, from the whole schematic run. A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
 
 The follower pole with no load and 200 pF of domain capacitance falls under its 1.8 MHz budget at ss_cold and ff_hot_high. The phase margin holds there, because the unity-gain frequency falls with it.
 
@@ -116,17 +116,17 @@ The bench then runs the regulator as transistors and as the model, with VDD thro
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_high |
 |---|---|---|---|---|
-| gm1, itail | 206.8 uS, 23.2 uA | 191.3 uS, 18.9 uA | 222.3 uS, 29.7 uA | 181.0 uS, 22.6 uA |
+| gm1, itail | 206.8 uS, 23.2 uA | 191.3 uS, 18.9 uA | 222.3 uS, 29.7 uA | 181.0 uS, 22.7 uA |
 | gin, go | 748, -68 nS | 773, -160 nS | 731, 96 nS | 614, -64 nS |
 | n5, ib, cr | 1.17, 185 uA, 202 pF | 1.31, 152 uA, 226 pF | 1.05, 233 uA, 179 pF | 1.33, 173 uA, 226 pF |
 | supply rejection at 10 kHz, transistors and model | 47.79, 47.80 dB | 46.77, 46.82 dB | 48.64, 48.62 dB | 47.97, 47.93 dB |
 | supply rejection at 100 kHz, transistors and model | 37.54, 37.79 dB | 36.13, 36.36 dB | 38.85, 39.19 dB | 35.50, 35.74 dB |
 | supply rejection at 1 MHz, transistors and model | 21.09, 22.57 dB | 20.93, 22.22 dB | 21.38, 23.06 dB | 20.44, 21.89 dB |
-| rejection at 10 kHz under the clocked domain, model | 46.20 dB | 44.38 dB | 47.59 dB | 46.87 dB |
+| rejection at 10 kHz under the clocked domain, model | 46.20 dB | 44.39 dB | 47.59 dB | 46.87 dB |
 
 The fit puts nearly all of the gate's conductance on gin (go within 0.16 uS of zero, and negative where gds1 injects a little more than gds2 loads), as the design review's finding R2 expects of a mirror whose diode follows VDD. At tt the model's rejection under the domain, 46.20 dB, lies 0.76 dB under the transistors' main_rejection_10k of 46.96 dB, as the clocked load lowers both below their small-signal 47.8 dB.
 
-The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. The sign-off rebuilds and extracts that core and reruns the model bench: gin rises to 9.9 to 17.1 uS and model_rejection_10k falls to 22.18, 20.51, 24.28 and 23.74 dB at tt, ss_cold, ff_hot and ff_hot_high, so the fault is caught at every corner.
+The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. The sign-off rebuilds and extracts that core and reruns the model bench: gin rises to 9.9 to 17.1 uS and model_rejection_10k falls to 22.19, 20.51, 24.28 and 23.74 dB at tt, ss_cold, ff_hot and ff_hot_high, so the fault is caught at every corner.
 
 The model's long records, rejection under the clocked domain from 1 kHz to 1 MHz and load steps of several sizes at every corner, are `make sweeps` (doc/sweeps.rst).
 
