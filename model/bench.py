@@ -9,6 +9,7 @@ from string import Template
 import numpy as np
 
 from measure import wrdata
+from measure.tone import tone
 from measure.wrdata import DataError
 from model import fit
 
@@ -90,7 +91,7 @@ def read_points(folder):
         if index.size != 1:
             raise DataError(f"fit_op.txt: no single point at {current * 1e3:g} mA")
         points[key] = (float(vout[index[0]]), current, float(-supply[index[0]]))
-    return points, load, vout
+    return points
 
 
 def read_ac(folder):
@@ -135,7 +136,7 @@ def characterise(folder, circuit, vdd, temp):
     fields = {"circuit": str(circuit), "vdd": f"{vdd:.6g}"}
 
     simulate("fit_op.sp", folder, fields)
-    points, _, _ = read_points(folder)
+    points = read_points(folder)
     vout_0, vout_4 = points["0"][0], points["4"][0]
     fields.update(
         vout_4=f"{vout_4:.10f}",
@@ -155,14 +156,14 @@ def fit_records(folder, vdd, temp, fields):
     """The model's parameters from the records of the fit decks in `folder`."""
     folder = Path(folder)
     ut = fit.thermal_voltage(temp)
-    points, _, _ = read_points(folder)
+    points = read_points(folder)
     vout_4 = points["4"][0]
     forced, (delivered, _) = wrdata.read(folder / "fit_follower.txt", 2)
     freq, measured = read_ac(folder)
     cr = read_bypass(folder)
     slew = read_slew(folder)
 
-    params = {"vdd0": vdd, "vout0": vout_4, "vt5": 0.0, "lambda5": 0.5, "theta5": 0.0, "cc": None}
+    params = {"vdd0": vdd, "vout0": vout_4, "vt5": 0.0, "lambda5": 0.5, "theta5": 0.0, "cc": fit.GATE_SCALE}
     follower, follower_error = fit.fit_follower(forced, delivered, vdd, ut, params)
     params = fit.initial(measured, freq, dict(params, **follower))
     params["cgs5"] = fit.output_capacitance(freq, measured["admittance"])
@@ -182,7 +183,7 @@ def fit_records(folder, vdd, temp, fields):
     follower_error = float(np.max(np.abs(fit.follower_residual(*record, vdd, ut, params))))
 
     # the tail: the model's own rise against the core's, scaled until they agree
-    params.update(cc=fit.GATE_SCALE, cr=cr, vos=0.0, ibias=0.0)
+    params.update(cr=cr, vos=0.0, ibias=0.0)
     model_folder = folder / "slew_model"
     model_folder.mkdir(exist_ok=True)
     for _ in range(SLEW_ROUNDS):
@@ -289,8 +290,6 @@ def pwl(time, current):
 
 def rejection(folder, model, vdd, time, current):
     """The model's rejection of a 10 kHz supply tone in dB, under the recorded load."""
-    from measure.tone import tone
-
     fields = {"model": str(model), "vdd": f"{vdd:.6g}", "load": pwl(time, current)}
     simulate("rejection.sp", folder, fields)
     record, (supply, rail) = wrdata.read(Path(folder) / "rejection.txt", 2)

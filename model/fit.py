@@ -12,9 +12,9 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+from measure.beta_multiplier import thermal_voltage  # noqa: F401
 from measure.wrdata import DataError
 
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 KNEE = 0.1
 GATE_SCALE = 34.5e-12
 
@@ -51,10 +51,6 @@ RECORDS = {
     "supply_0": (10.0, 3e6, 0.5),
 }
 OUTPUT_BAND = (3e6, 3e7)
-
-
-def thermal_voltage(temp):
-    return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
 
 
 def softplus(x):
@@ -190,10 +186,13 @@ def operating_point(params, vout, iload, vdd, ut):
     }
 
 
+def gate_admittance(params, s):
+    return params["gin"] + params["go"] + s * (params["cc"] + params["cgd5"] + params["cgs5"])
+
+
 def _solve(params, op, s, vfb, vdd, external, series=False):
     """Gate and output voltages for the given inputs; `series` puts vfb in series with VOUT."""
-    cg = GATE_SCALE if params.get("cc") is None else params["cc"]
-    gate_self = params["gin"] + params["go"] + s * (cg + params["cgd5"] + params["cgs5"])
+    gate_self = gate_admittance(params, s)
     gate_out = -s * params["cgs5"] + (op["gota"] if series else 0)
     gate_in = -op["gota"] * vfb + (op["kota"] + params["gin"] + s * params["cgd5"]) * vdd
     out_gate = op["gm5"] + s * params["cgs5"]
@@ -230,9 +229,7 @@ def responses(params, ops, freq, cr):
         vg, vo = _solve(params, op, s, 0.0, 1.0, bypass)
         out[f"supply_{load}"] = vo
     op = ops["4"]
-    cg = GATE_SCALE if params.get("cc") is None else params["cc"]
-    gate_self = params["gin"] + params["go"] + s * (cg + params["cgd5"] + params["cgs5"])
-    vg = s * params["cgs5"] / gate_self
+    vg = s * params["cgs5"] / gate_admittance(params, s)
     out["admittance"] = op["gss"] + op["gbl"] + s * params["cgs5"] - (op["gm5"] + s * params["cgs5"]) * vg
     return out
 
