@@ -679,8 +679,11 @@ Typical curves
    four corners, extracted core (run S). The dotted line is the
    0.82 V limit of burst_rail.
 
-``make plots`` draws every picture but ramp.png from run S, and the
-command of run R draws ramp.png.
+``make plots`` draws every picture but ramp.png from a whole sign-off run,
+and the command of run R draws ramp.png. The pictures here were drawn from a
+run of ``make signoff`` on the same design, made before run S, whose
+transistor figures equal run S's and whose model differs from run S's only in
+the fitted tail and bias currents, by at most 0.2 %.
 
 Main function
 -------------

@@ -60,7 +60,7 @@ main_rejection_10k took 19 min 16 s of that run, beside the other benches on eig
 
 The drawn core alone is signed off by `signoff run signoff/core.toml`: zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (76 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 47.8, 46.8, 48.6 and 48.0 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts), and the mirror fault by model_rejection_10k (Model, below).
 
-Other figures of the extracted run:
+Other figures of the same run:
 
 | Figure | Bench | tt | ss_cold | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Other figures of the extracted run:
 
 ![Load step](doc/img/step.png) ![Start-up](doc/img/startup.png)
 
-The plots come from the extracted run, through `make plots`.
+The plots were drawn by `make plots` from a run of `make signoff` on the same design, made before the table's run, with the same transistor figures (doc/datasheet.rst, Typical curves).
 
 The switching bench runs two regulators under the same 25 MHz clock, one with bursts of 145 pC a clock edge and one with 76 pC. At ss_cold the domain miscounts under both, because the kit's cells at ss and -10 C need at least 1.02 V on a stiff rail to count at 25 MHz, while the rail is held at 1.00 V. The row stays open after three recorded attempts in the regulator (doc/failures.rst, and `signoff/pending`).
 
