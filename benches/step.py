@@ -17,32 +17,49 @@ LEVEL_WINDOW = 0.5e-6
 
 
 def figures(time, step, vout):
-    """Undershoot and overshoot in volts and recovery in seconds, for one rail."""
+    """Undershoot and recovery after the load edge, overshoot and settling after its release.
+
+    Volts and seconds, for one rail.  The undershoot is taken below the level
+    before the edge and the overshoot above the level at the end of the
+    record, which is also the final value that the settling after release
+    is measured to.
+    """
     up = crossings(time, step, STEP_HIGH / 2, rising=True)
     down = crossings(time, step, STEP_HIGH / 2, rising=False)
     if up.size != 1 or down.size != 1 or not up[0] < down[0]:
         raise DataError(f"step: expected one rising then one falling load edge, found {up.size} and {down.size}")
     up, down = up[0], down[0]
+    if time[-1] - down < 2 * LEVEL_WINDOW:
+        raise DataError(f"step: the record ends {(time[-1] - down) * 1e6:.3g} us after the release, too soon to settle")
 
+    # each window starts at the sample before its edge, so that settle_time sees the edge inside
     before = average(time, vout, up - LEVEL_WINDOW, up)
-    # the plateau starts at the sample before the edge, so that settle_time sees the edge inside
     first = np.searchsorted(time, up, side="right") - 1
     plateau = (np.arange(time.size) >= first) & (time <= down)
-    final = average(time, vout, down - LEVEL_WINDOW, down)
+    loaded = average(time, vout, down - LEVEL_WINDOW, down)
     undershoot = before - vout[plateau].min()
-    recovery = settle_time(time[plateau], vout[plateau], final, BAND, up)
-    overshoot = vout[time >= down].max() - final
-    return max(undershoot, 0.0), recovery, max(overshoot, 0.0)
+    recovery = settle_time(time[plateau], vout[plateau], loaded, BAND, up)
+
+    released = np.arange(time.size) >= np.searchsorted(time, down, side="right") - 1
+    final = average(time, vout, time[-1] - LEVEL_WINDOW, time[-1])
+    overshoot = vout[released].max() - final
+    settling = settle_time(time[released], vout[released], final, BAND, down)
+    return max(undershoot, 0.0), recovery, max(overshoot, 0.0), settling
 
 
 def main(folder):
-    time, (step, vout, voutcap) = wrdata.read(folder / "step.dat", 3)
-    for label, rail in (("domain alone", vout), ("with domain capacitance", voutcap)):
-        undershoot, recovery, overshoot = figures(time, step, rail)
+    time, (step, *rails) = wrdata.read(folder / "step.dat", 5)
+    labels = ("from 0.5 mA, domain alone", "from 0.5 mA, with domain capacitance",
+              "from no load, domain alone", "from no load, with domain capacitance")
+    for index, (label, rail) in enumerate(zip(labels, rails)):
+        undershoot, recovery, overshoot, settling = figures(time, step, rail)
+        # the specification's step is the one from 0.5 mA, so the step from no load has names of its own
+        suffix = "" if index < 2 else "_noload"
         print(f"rail {label}")
-        print(f"undershoot_mv = {undershoot * 1e3:.2f}")
-        print(f"recovery_us = {recovery * 1e6:.3f}")
-        print(f"overshoot_mv = {overshoot * 1e3:.2f}")
+        print(f"undershoot{suffix}_mv = {undershoot * 1e3:.2f}")
+        print(f"recovery{suffix}_us = {recovery * 1e6:.3f}")
+        print(f"release_overshoot{suffix}_mv = {overshoot * 1e3:.2f}")
+        print(f"release_settle_us = {settling * 1e6:.3f}")
 
 
 if __name__ == "__main__":

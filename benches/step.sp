@@ -1,4 +1,4 @@
-khoquietrail load step, 0.5 to 4 mA and back, without and with the domain capacitance
+khoquietrail load step, 0.5 to 4 mA and 0 to 4 mA and back, without and with the domain capacitance
 
 .include ../ip/khoquietrail.spice
 .include fixture.spice
@@ -36,13 +36,31 @@ Isteadycap 0 isteadycap {steady}
 Iswitchcap 0 iswitchcap {added}
 Xcap voutcap 0 domaincap
 
+* the same load from no load, so its release leaves only the bleeder
+Rsupplyidle supply vddidle 0.5
+Rrefidle reference vrefidle 10k
+Xdutidle vddidle 0 vrefidle voutidle khoquietrail
+Xdomainidle voutidle 0 clock qidle domain
+Xsinkidle voutidle 0 isteadyidle iswitchidle step sink
+Isteadyidle 0 isteadyidle 0
+Iswitchidle 0 iswitchidle {steady + added}
+
+Rsupplyidlecap supply vddidlecap 0.5
+Rrefidlecap reference vrefidlecap 10k
+Xdutidlecap vddidlecap 0 vrefidlecap voutidlecap khoquietrail
+Xdomainidlecap voutidlecap 0 clock qidlecap domain
+Xsinkidlecap voutidlecap 0 isteadyidlecap iswitchidlecap step sink
+Isteadyidlecap 0 isteadyidlecap 0
+Iswitchidlecap 0 iswitchidlecap {steady + added}
+Xcapidle voutidlecap 0 domaincap
+
 .control
 * ten digits keep close time steps apart in the written record
 set numdgt=10
 set num_threads=1
-save v(step) v(vout) v(voutcap)
+save v(step) v(vout) v(voutcap) v(voutidle) v(voutidlecap)
 tran 1n 22u
-wrdata step.dat v(step) v(vout) v(voutcap)
+wrdata step.dat v(step) v(vout) v(voutcap) v(voutidle) v(voutidlecap)
 .endc
 
 .end

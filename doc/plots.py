@@ -193,7 +193,7 @@ def transient(runs, out, bench, record, columns, title):
 
 
 def step(runs, out):
-    transient(runs, out, "step", "step.dat", 3, f"0.5 to 4 mA load step, {source(runs)}")
+    transient(runs, out, "step", "step.dat", 5, f"0.5 to 4 mA load step, {source(runs)}")
 
 
 def startup(runs, out):

@@ -19,25 +19,28 @@ def script(name):
     return module
 
 
-def load_step(droop=0.1, kick=0.08, tau=0.4e-6, regulation=0.012):
-    """Rail of 1.0 V that droops by `droop` at a 2 us load edge, settles 12 mV low, and kicks up at 12 us."""
+def load_step(droop=0.1, kick=0.08, tau=0.4e-6, regulation=0.012, release_tau=None):
+    """Rail of 1.0 V that droops by `droop` at a 2 us load edge, settles 12 mV low, and kicks `kick` above 1.0 V at 12 us."""
+    release_tau = tau if release_tau is None else release_tau
     time = np.linspace(0, 22e-6, 22001)
     step = np.interp(time, [0, 2e-6, 2.001e-6, 12e-6, 12.001e-6, 22e-6], [0, 0, 1.8, 1.8, 0, 0])
     low = 1.0 - regulation
     after_up = np.clip(time - 2.001e-6, 0, None)
     after_down = np.clip(time - 12.001e-6, 0, None)
     vout = np.where(time <= 2.001e-6, 1.0, low - (droop - regulation) * np.exp(-after_up / tau))
-    vout = np.where(time <= 12.001e-6, vout, 1.0 + (kick - regulation) * np.exp(-after_down / tau))
+    vout = np.where(time <= 12.001e-6, vout, 1.0 + kick * np.exp(-after_down / release_tau))
     return time, step, vout
 
 
 def test_step_figures_of_known_rail():
     time, step, vout = load_step()
-    undershoot, recovery, overshoot = script("step").figures(time, step, vout)
+    undershoot, recovery, overshoot, settling = script("step").figures(time, step, vout)
     assert undershoot == pytest.approx(0.1, abs=5e-4)
     # from 88 mV under the plateau to 10 mV: tau ln(8.8)
     assert recovery == pytest.approx(0.4e-6 * np.log(8.8), rel=1e-2)
     assert overshoot == pytest.approx(0.08, abs=5e-4)
+    # from 80 mV above the final level to 10 mV: tau ln(8)
+    assert settling == pytest.approx(0.4e-6 * np.log(8), rel=1e-2)
 
 
 def test_step_with_reversed_load_edges_fails():
@@ -47,8 +50,38 @@ def test_step_with_reversed_load_edges_fails():
 
 
 def test_step_recovery_grows_with_the_loop_time_constant():
-    time, step, vout = load_step(tau=1.2e-6)
-    assert script("step").figures(time, step, vout)[1] == pytest.approx(1.2e-6 * np.log(8.8), rel=1e-2)
+    time, step, vout = load_step(tau=1.2e-6, release_tau=0.4e-6)
+    undershoot, recovery, overshoot, settling = script("step").figures(time, step, vout)
+    assert recovery == pytest.approx(1.2e-6 * np.log(8.8), rel=1e-2)
+    assert settling == pytest.approx(0.4e-6 * np.log(8), rel=1e-2)
+
+
+def test_step_settling_after_release_has_its_own_time_constant():
+    time, step, vout = load_step(tau=0.4e-6, release_tau=1.5e-6)
+    undershoot, recovery, overshoot, settling = script("step").figures(time, step, vout)
+    assert recovery == pytest.approx(0.4e-6 * np.log(8.8), rel=1e-2)
+    assert settling == pytest.approx(1.5e-6 * np.log(8), rel=1e-2)
+
+
+def test_release_that_dips_gives_no_overshoot_and_still_settles():
+    time, step, vout = load_step(kick=-0.05)
+    undershoot, recovery, overshoot, settling = script("step").figures(time, step, vout)
+    assert overshoot == pytest.approx(0.0, abs=1e-9)
+    # from 50 mV below the final level to 10 mV: tau ln(5)
+    assert settling == pytest.approx(0.4e-6 * np.log(5), rel=1e-2)
+
+
+def test_release_still_moving_at_the_end_fails():
+    time, step, vout = load_step()
+    with pytest.raises(DataError, match="outside the band"):
+        script("step").figures(time, step, vout + 0.05 * (time > 21.9e-6))
+
+
+def test_release_too_near_the_end_fails():
+    time, step, vout = load_step()
+    keep = time <= 12.5e-6
+    with pytest.raises(DataError, match="too soon to settle"):
+        script("step").figures(time[keep], step[keep], vout[keep])
 
 
 @pytest.mark.parametrize("bench, data", [("step", "step.dat"), ("switching", "switching.dat"), ("switching_10k", "switching_10k.dat")])
