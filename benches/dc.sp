@@ -26,5 +26,15 @@ let high = vecmax(v(vout))
 let low = vecmin(v(vout))
 echo "vout_max_v = $&high"
 echo "vout_min_v = $&low"
+
+* load regulation over the same sweep, and line regulation at 4 mA
+let unloaded = v(vout)[0]
+let loaded = v(vout)[length(v(vout)) - 1]
+let load_regulation = (unloaded - loaded) * 1e3 / 4
+echo "load_regulation_mv_per_ma = $&load_regulation"
+alter Iload 0.4m
+dc Vsupply 1.7 1.95 0.05
+let line_regulation = (v(vout)[length(v(vout)) - 1] - v(vout)[0]) * 1e3 / 0.25
+echo "line_regulation_mv_per_v = $&line_regulation"
 .endc
 .end
