@@ -12,6 +12,7 @@ MIRROR_W, MIRROR_L = 20, 8
 SINK_W, SINK_L = 8, 2
 TAIL_FINGERS = 2
 BLEEDER_FINGERS = 16
+SINK_DUMMIES = 2
 PASS_W, PASS_L, PASS_FINGERS = 50, 0.5, 10
 CC_SIDE, CC_PITCH, CC_COLUMNS, CC_ROWS, CC_UNITS = 30, 34, 4, 5, 19
 BIAS_MIRROR_W, BIAS_MIRROR_L = 24, 8
@@ -34,6 +35,7 @@ LAYER = {
     "npc": (95, 20), "lvtn": (125, 44), "hvntm": (125, 20), "hvi": (75, 20),
     "lvid": (81, 60), "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
 }
+BOUNDARY = (235, 4)
 PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 TEXT = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -52,6 +54,7 @@ BUS_SPACE = 0.4
 RING = 0.5
 SIDE = 1.2
 BLOCK_SPACE = 2.0
+EDGE = 2.0
 
 
 def snap(value):
@@ -215,6 +218,7 @@ class Block:
         self.taps = []
         self.x_span = [1e9, -1e9]
         self.ends = {}
+        self.offset = (0, 0)
 
     def bus_zone(self, y, nets, widths=None):
         widths = widths or {}
@@ -344,7 +348,8 @@ def follower(exit_side):
     b = Block("follower", "p", exit_side)
     c = b.canvas
     sd = 1.2
-    wide = {"VDD": 4.0, "VOUT": 4.0}
+    # the vout bus gives 0.9 um to the ring's vss tie, so the column below keeps its place
+    wide = {"VDD": 4.0, "VOUT": 3.1}
     y = b.bus_zone(0, ["VDD"], wide)
     row_y = y + 0.2
     nets = fingers("VDD", ["VOUT"] * PASS_FINGERS, "GATE")
@@ -354,7 +359,7 @@ def follower(exit_side):
     # gate bar over the heads, left through an opening in the ring
     bar0, bar1 = row_y + PASS_W + 0.27, row_y + PASS_W + 1.0
     c.box("m1", span[0] - 0.6, bar0, span[1], bar1)
-    top = b.bus_zone(bar1 + 1.0, ["VOUT"], wide)
+    top = b.bus_zone(bar1 + 1.0, ["VOUT", "VSS"], wide)
 
     # drains and sources on met1 and met2, each strip into its wide bus
     vdd = [bus for bus in b.buses if bus[0] == "VDD"][0]
@@ -366,8 +371,20 @@ def follower(exit_side):
         else:
             c.box("m2", terminal.x0, vdd[1], terminal.x1, high)
         c.cuts("via", terminal.x0, low, terminal.x1, high, 0.09)
+
+    # vout's track on met3 over the sources, into the pin at the top edge
+    sources = [t for t in strips if t.net == "VOUT"]
+    for terminal in sources:
+        c.cuts("via2", terminal.x0, low, terminal.x1, vout[2], 0.09)
     b.finish(-1.0, top + 0.1, gap=(bar0 - 0.3, bar1 + 0.3), hvi=True)
+    b.plate = (sources[0].x0 - 0.2, low - 0.2, sources[-1].x1 + 0.2, b.box[3] + RING)
+    c.box("m3", *b.plate)
+
+    # vdd bus doubled on met3 below the plate
     x0 = b.box[0] - RING - 1.5
+    c.box("m3", x0, vdd[1], b.box[2] + RING, vdd[2])
+    c.cuts("via2", x0, vdd[1], b.box[2] + RING, vdd[2], 0.09)
+
     c.box("m1", x0, bar0, span[0], bar1)
     c.stack(x0, bar0, x0 + 1.1, bar1, "m1", "m2")
     b.ends["GATE"] = [(x0, bar0, bar1)]
@@ -380,15 +397,16 @@ def vbn_sinks(exit_side):
     mirror_row = y
     edge = dummy(BIAS_MIRROR_W, BIAS_MIRROR_L, "VSS")
     b.add_row(0, mirror_row, [edge, (BIAS_MIRROR_W, BIAS_MIRROR_L, ["pgate", "VBN", "VSS"]), edge], "n")
-    y = b.bus_zone(mirror_row + BIAS_MIRROR_W + 0.9, ["VBN", "VBN"])
+    y = b.bus_zone(mirror_row + BIAS_MIRROR_W + 0.9, ["VBN", "VBN", "VSS"])
 
-    # bleeder and tail halves mirrored about the generator's diode
+    # one diffusion: dummies, bleeder, tail, the generator's diode, dummies
+    # the diode has no twin to share its drain strip, so the fingers beyond it are dummies shorted
+    # to vbn, which lvs drops; every real finger then has a finger on each side
     sink_row = y + 0.5 + SINK_W
-    drains = ["VOUT"] * (BLEEDER_FINGERS // 2) + ["TAIL"] * (TAIL_FINGERS // 2)
-    left = fingers("VSS", drains, "VBN")
-    islands = [dummy(SINK_W, SINK_L, "VSS"), (SINK_W, SINK_L, left), (SINK_W, SINK_L, ["VSS", "VBN", "VBN"]),
-               (SINK_W, SINK_L, left[::-1]), dummy(SINK_W, SINK_L, "VSS")]
-    b.add_row(0, sink_row, islands, "n", up=False)
+    drains = ["VOUT"] * BLEEDER_FINGERS + ["TAIL"] * TAIL_FINGERS
+    nets = ["VSS"] + ["VSS", "VSS"] * SINK_DUMMIES
+    nets += fingers("VSS", drains, "VBN")[1:] + ["VBN", "VBN"] + ["VBN", "VBN"] * SINK_DUMMIES
+    b.add_row(0, sink_row, [(SINK_W, SINK_L, nets)], "n", up=False)
     top = b.bus_zone(sink_row + 0.4, ["VBN", "TAIL", "VOUT", "VSS"])
     return b.finish(-1.0, top + 0.1)
 
@@ -518,7 +536,8 @@ def build():
     top = Canvas("core")
     alias = {"OUT": "GATE", "INP": "VREF", "INN": "FB"}
     column_a = [ota_mirror("right"), ota_pair("right"), vbn_sinks("right")]
-    column_b = [follower("left"), bias_pmos("left"), bias_resistor("left"), startup("p", "left"),
+    pass_block = follower("left")
+    column_b = [pass_block, bias_pmos("left"), bias_resistor("left"), startup("p", "left"),
                 startup("n", "left")]
     cc, spine, vss_taps = cc_array()
     for cell in [b.canvas.cell for b in column_a + column_b] + [cc.cell, top.cell]:
@@ -556,16 +575,30 @@ def build():
             x0, y0, x1, y1 = size(block)
             dx, dy = (a_right - x1 if side == "a" else b_left - x0), y - y1
             top.cell.add(gdstk.Reference(block.canvas.cell, (dx, dy)))
+            block.offset = (dx, dy)
             for net, items in block.ends.items():
                 net = alias.get(net, net)
                 t0, t1 = tracks[net]
                 for edge, b0, b1 in items:
                     rect = (edge + dx, b0 + dy, t1, b1 + dy) if side == "a" else (t0, b0 + dy, edge + dx, b1 + dy)
                     top.box("m2", *rect)
-                    top.cuts("via2", t0, b0 + dy, t1, b1 + dy, 0.09)
+                    if block is pass_block and net == "VDD":
+                        top.box("m3", *rect)
                     runs.append((net, side, rect))
                     ends[net].append((b0 + dy, b1 + dy))
             y -= (y1 - y0) + BLOCK_SPACE
+    # via2 fields are merged per net, since overlapping arrays would draw cuts longer than the rule allows
+    for net, (t0, t1) in tracks.items():
+        merged = []
+        for y0, y1 in sorted(ends[net]):
+            if merged and y0 < merged[-1][1] + 0.05:
+                merged[-1] = (merged[-1][0], max(y1, merged[-1][1]))
+            else:
+                merged.append((y0, y1))
+        for y0, y1 in merged:
+            top.box("m2", t0, y0, t1, y1)
+            top.cuts("via2", t0, y0, t1, y1, 0.09)
+
     for net, side, (x0, y0, x1, y1) in runs:
         for other, other_side, (u0, v0, u1, v1) in runs:
             if other != net and (side, other_side) == ("a", "b"):
@@ -586,16 +619,59 @@ def build():
     ends["GATE"].append((y, y + 10.0))
 
     # tracks, the ports' up to the top edge
-    ports = {"VDD", "VSS", "VOUT", "VREF", "FB"}
+    edge = height + EDGE
+    ports = {"VDD", "VSS", "VREF", "FB"}
     for net, (t0, t1) in tracks.items():
         low = min(e[0] for e in ends[net])
-        high = height if net in ports else max(e[1] for e in ends[net])
+        high = edge if net in ports else max(e[1] for e in ends[net])
         top.box("m3", t0, low, t1, high)
+        if net == "VDD":
+            # doubled on met4, which is free over the channel
+            top.box("m4", t0, low, t1, high)
+            top.cuts("via3", t0, low, t1, high, 0.09)
         if net in ports:
             top.pin("m3", net, t0, high - 2.0, t1, high)
         elif net in ("GATE", "VBN"):
             top.text("m3", net, (t0 + t1) / 2, high - 0.5)
+
+    # vout's pin on the follower's own track
+    dx, dy = pass_block.offset
+    x0, _, x1, y1 = pass_block.plate
+    top.box("m3", x0 + dx, y1 + dy - 1.0, x1 + dx, edge)
+    top.pin("m3", "VOUT", x0 + dx, edge - 2.0, x1 + dx, edge)
+
+    outline(top.cell, edge)
     return library
+
+
+def outline(cell, edge):
+    """Boundary with every well, tap, diffusion and mim plate EDGE inside it, moved to the origin."""
+
+    def boxes(name):
+        number, datatype = LAYER[name]
+        return [polygon.bounding_box() for polygon in cell.get_polygons(layer=number, datatype=datatype)]
+
+    def overlap(a, b):
+        return a[0][0] < b[1][0] and b[0][0] < a[1][0] and a[0][1] < b[1][1] and b[0][1] < a[1][1]
+
+    plates = boxes("capm")
+    guarded = boxes("nwell") + boxes("tap") + boxes("diff") + plates
+    guarded += [box for box in boxes("m3") if any(overlap(box, plate) for plate in plates)]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    x0 = min([x0] + [b[0][0] - EDGE for b in guarded])
+    y0 = min([y0] + [b[0][1] - EDGE for b in guarded])
+    x1 = max([x1] + [b[1][0] + EDGE for b in guarded])
+    y1 = max([y1] + [b[1][1] + EDGE for b in guarded])
+    if y1 > edge + 1e-6:
+        raise ValueError(f"a guarded shape lies within {EDGE} um of the top edge")
+    dx, dy = -snap(x0), -snap(y0)
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
+    for label in cell.labels:
+        label.origin = (label.origin[0] + dx, label.origin[1] + dy)
+    cell.add(gdstk.rectangle((0, 0), (snap(x1) + dx, snap(y1) + dy), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
 
 
 def main():
