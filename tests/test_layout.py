@@ -6,43 +6,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout.drawing import LAYER, PIN, TEXT, connectivity, read, region
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PORTS = ("VDD", "VSS", "VREF", "FB", "VOUT")
 EDGE = 2.0
 MAX_AREA = 60000.0
-
-LAYER = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "polyres": (66, 13), "boundary": (235, 4),
-}
-TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
-STACK = ["licon", "li", "mcon", "m1", "via", "m2", "via2", "m3"]
-
-
-def read(path):
-    """The flattened top cell of a GDS, or a problem."""
-    path = Path(path)
-    if not path.is_file():
-        return None, f"{path}: no such file"
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return None, f"{path}: unreadable ({error})"
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return None, f"{path}: {len(tops)} top cells"
-    layout.flatten(tops[0].cell_index(), -1, True)
-    return (layout, tops[0]), None
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYER[name])))
-
 
 def boundary(layout, cell):
     shapes = region(layout, cell, "boundary").merged()
@@ -74,39 +44,7 @@ def margin_problems(layout, cell, edge=EDGE):
 
 def tie_problems(layout, cell, ports=PORTS):
     """Every tap region and n-well must reach a port's label through the drawn layers."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-    def drawn(name):
-        return l2n.make_layer(layout.layer(*LAYER[name]), name)
-
-    shapes = {name: drawn(name) for name in ["nwell", "tap", "poly", "diff", "polyres", "capm", "via3", "m4"] + STACK}
-
-    # channels and resistor bodies do not conduct, and the mim dielectric isolates the plates
-    source_drain = shapes["diff"] - shapes["poly"]
-    wire_poly = shapes["poly"] - shapes["polyres"]
-    via3_bottom = shapes["via3"] - shapes["capm"]
-    via3_top = shapes["via3"] & shapes["capm"]
-    for name, derived in (("source_drain", source_drain), ("wire_poly", wire_poly),
-                          ("via3_bottom", via3_bottom), ("via3_top", via3_top)):
-        l2n.register(derived, name)
-
-    conductors = [shapes["nwell"], shapes["tap"], source_drain, wire_poly, shapes["capm"], shapes["m4"]]
-    conductors += [shapes[name] for name in STACK]
-    for layer in conductors + [via3_bottom, via3_top]:
-        l2n.connect(layer)
-    l2n.connect(shapes["nwell"], shapes["tap"])
-    for lower in (shapes["tap"], source_drain, wire_poly):
-        l2n.connect(lower, shapes["licon"])
-    for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(shapes[lower], shapes[upper])
-    l2n.connect(shapes["m3"], via3_bottom)
-    l2n.connect(via3_bottom, shapes["m4"])
-    l2n.connect(shapes["capm"], via3_top)
-    l2n.connect(via3_top, shapes["m4"])
-    for metal, (number, datatype) in TEXT.items():
-        labels = l2n.make_text_layer(layout.layer(number, datatype), f"{metal}_label")
-        l2n.connect(shapes[metal], labels)
-    l2n.extract_netlist()
+    l2n, shapes = connectivity(layout, cell)
 
     problems = []
     circuit = l2n.netlist().circuit_by_name(cell.name)

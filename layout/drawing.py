@@ -1,0 +1,73 @@
+"""The kit's layers, reading a drawn GDS and the connectivity of its nets, with KLayout."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "polyres": (66, 13), "boundary": (235, 4),
+}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+STACK = ["licon", "li", "mcon", "m1", "via", "m2", "via2", "m3"]
+
+
+def read(path, flat=True):
+    """The top cell of a GDS, flattened unless flat is false, or a problem."""
+    path = Path(path)
+    if not path.is_file():
+        return None, f"{path}: no such file"
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return None, f"{path}: unreadable ({error})"
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        return None, f"{path}: {len(tops)} top cells"
+    if flat:
+        layout.flatten(tops[0].cell_index(), -1, True)
+    return (layout, tops[0]), None
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYER[name])))
+
+
+def connectivity(layout, cell):
+    """Nets of the drawn layers, named by their text labels: the extracted LayoutToNetlist and its layers by name."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def drawn(name):
+        return l2n.make_layer(layout.layer(*LAYER[name]), name)
+
+    shapes = {name: drawn(name) for name in ["nwell", "tap", "poly", "diff", "polyres", "capm", "via3", "m4"] + STACK}
+
+    # channels and resistor bodies do not conduct, and the mim dielectric isolates the plates
+    shapes["source_drain"] = shapes["diff"] - shapes["poly"]
+    shapes["wire_poly"] = shapes["poly"] - shapes["polyres"]
+    shapes["via3_bottom"] = shapes["via3"] - shapes["capm"]
+    shapes["via3_top"] = shapes["via3"] & shapes["capm"]
+    for name in ("source_drain", "wire_poly", "via3_bottom", "via3_top"):
+        l2n.register(shapes[name], name)
+
+    conductors = [shapes[name] for name in ["nwell", "tap", "source_drain", "wire_poly", "capm", "m4"] + STACK]
+    for layer in conductors + [shapes["via3_bottom"], shapes["via3_top"]]:
+        l2n.connect(layer)
+    l2n.connect(shapes["nwell"], shapes["tap"])
+    for lower in ("tap", "source_drain", "wire_poly"):
+        l2n.connect(shapes[lower], shapes["licon"])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(shapes[lower], shapes[upper])
+    l2n.connect(shapes["m3"], shapes["via3_bottom"])
+    l2n.connect(shapes["via3_bottom"], shapes["m4"])
+    l2n.connect(shapes["capm"], shapes["via3_top"])
+    l2n.connect(shapes["via3_top"], shapes["m4"])
+    for metal, (number, datatype) in TEXT.items():
+        labels = l2n.make_text_layer(layout.layer(number, datatype), f"{metal}_label")
+        l2n.connect(shapes[metal], labels)
+    l2n.extract_netlist()
+    return l2n, shapes
