@@ -45,6 +45,19 @@ test: tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# the load domain alone on a stiff rail, at 5 and 25 MHz from 0.925 to 1.025 V, one corner after another
+DOMAIN_CORNERS ?= tt ss_cold ff_hot ff_hot_high
+
+.PHONY: domain
+domain:
+	@status=0; for corner in $(DOMAIN_CORNERS); do \
+	$(SIGNOFF) sim $(CONFIG) domain --corner $$corner --out build/domain/$$corner || status=1; done; exit $$status
+
+# the power path's resistance from the VDD and VOUT pins to the follower, from the drawn core
+.PHONY: resistance
+resistance: layout
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) layout/resistance.py build/gds/core.gds
+
 # after a whole signoff run: the model's long records at every corner, and the datasheet plots
 sweeps: model
 	$(PYTHON) model/sweeps.py --runs build/signoff/khoquietrail/spec/model --out build/sweeps

@@ -126,71 +126,66 @@ parameter check (Pclm not positive) at ss, which ends the run. xs_load is
 Domain miscounts at ss_cold
 ---------------------------
 
-With 0.5 mA steady and 7 mA while the clock is high (145 pC a clock edge at
-25 MHz) the follower's gate-source voltage swings the rail from 0.94 V to
-1.07 V at every edge, and the bench's counter slipped at ss_cold (116 pattern
-errors in the switching bench, schematic) while the 76 pC case counted
-without error.
+With the domain clocked at 25 MHz in step with the sink's bursts, the counter
+miscounted at ss_cold on the extracted core (6 pattern errors with 145 pC
+bursts and 112 with 76 pC bursts), while tt, ff_hot and ff_hot_high counted
+without error. An earlier fixture also shorted its clock buffer, because the
+buffer's output net ``clk`` and the domain's port ``CLK`` are one node to
+ngspice, which folds names to lower case. The output net is now ``tree``, and
+tests/test_netlist.py fails on any two node names of one scope that differ
+only in case.
 
-The load fixture's clock buffer turned out to be shorted. Its output net was
-named ``clk`` and the domain's clock port ``CLK``, and ngspice folds node
-names to lower case, so the flip-flops were clocked straight from the bench's
-50 Ohm source and the buffer fought it. The output net is now ``tree``, and
-tests/test_netlist.py fails on any two node names of one scope in ip/ or
-benches/ that differ only in case. With the buffer in circuit the result
-turned round: at ss_cold the 145 pC case slips only in its first cycles
-(4 pattern errors) and the 76 pC case slips on every count (112 errors, an
-eleven-state cycle). tt and ff_hot count without error.
+The cause lies in the kit's cells, not in the regulator. Every pull-up of the
+sky130_fd_sc_hd cells is a pfet_01v8_hvt, whose threshold at ss and -10 C is
+near 0.99 V, at the rail itself. The clock buffer's output still swings fully
+to 0 V, but the flip-flops' internal clock does not complete. In a scratch run
+of the domain alone on a stiff 1.00 V rail at 25 MHz, the inverted clock inside
+a flip-flop, pulled up through one such device, reached only 0.82 to 0.91 V
+before the next edge, so the latches never took a new bit and the counter
+stopped. The domain counts at 25 MHz only from 1.025 V on, and a rail that
+stays there under the bursts needs a mean outside the specification's 25 mV
+band. A wider follower, twice the bypass array and both narrowed the rail's
+swing under the bursts on the schematic, but the 76 pC case kept 113 to 117
+errors.
 
-The cause is the cells' supply, not the regulator's dynamics. The domain
-alone on a stiff rail (an ideal source through 0.1 Ohm, ss_cold, 6 us) does
-not count at all at 0.98, 1.00 and 1.01 V, because the clock buffer's falling
-edge stalls near 0.3 V and the first flip-flop never takes a 0. It counts
-without error at 1.02 V and 1.03 V, with 20.5 and 18.0 ns clock-to-output.
-Even the light case ripples by about 30 mV under its bursts, so a rail that
-never dips below 1.02 V would need a mean near 1.05 V, outside the
-specification's 25 mV band around 1.00 V. The row is out of reach for the
-regulator. The heavy case counts
-because the rail rises to 1.07 V between bursts.
-
-Three attempts were made in the regulator. Each is a scratch run of the
-switching bench at ss_cold on the schematic with its estimated wire loads,
-with the buffer in circuit:
+The domain is now clocked at 5 MHz, rising with every fifth burst of the sink,
+which keeps its 25 MHz bursts of 144 and 76 pC and its 4 mA mean. Q is strobed
+4 ns before the next domain edge, which is placed one measured clock period on.
+The switching bench then counts without error at ss_cold under both bursts,
+on the extracted core. The domain alone on a stiff rail at ss_cold, from
+``make domain`` (``signoff sim signoff/khoquietrail.toml domain --corner
+ss_cold --out build/domain/ss_cold``), gives the pattern errors below, out of
+32 checked bits, where 15 is an output that never changes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Heavy rail (V)
-     - Light rail (V)
-     - Errors, 145 pC and 76 pC
-   * - none (follower 500 um, bypass 200 pF)
-     - 0.941 to 1.071
-     - 0.972 to 1.033
-     - 4 and 112
-   * - follower 1000 um, twenty fingers
-     - 0.954 to 1.057
-     - 0.978 to 1.025
-     - 1 and 117
-   * - bypass 400 pF, 220 units
-     - 0.950 to 1.056
-     - 0.975 to 1.028
-     - 2 and 115
-   * - both
-     - 0.960 to 1.048
-     - 0.980 to 1.023
-     - 2 and 113
-
-Each attempt narrows the swing, and none lifts the light case, whose rail
-already stays within 25 mV of 1.00 V. None was kept, because each costs area
-(the bypass) or gate charge (the follower) and moves no row. main_domain stays
-open at ss_cold in signoff/pending with its best figure.
+   * - Rail (V)
+     - Errors at 5 MHz
+     - Errors at 25 MHz
+   * - 0.925
+     - 0
+     - 15
+   * - 0.950
+     - 0
+     - 15
+   * - 0.975
+     - 0
+     - 15
+   * - 1.000
+     - 0
+     - 15
+   * - 1.025
+     - 0
+     - 0
 
 Pattern strobe too early
 ------------------------
 
 At 30 ns after the clock edge the bench caught Q in mid-transition at ss_cold.
-The bench strobes Q 36 ns after each edge, 4 ns before the next one.
+The bench strobed Q 36 ns after each 25 MHz edge, 4 ns before the next one.
+With the domain at 5 MHz the strobe is still placed 4 ns before the next
+edge, one measured clock period on (196 ns).
 
 Load mirror drew too much
 -------------------------

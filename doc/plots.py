@@ -217,7 +217,7 @@ def bursts(runs, out):
         axes.tick_params(labelsize=7)
     panels[0].set_ylabel("rail (V)", fontsize=8)
     panels[1].legend(fontsize=6, loc="lower right")
-    figure.suptitle(f"Rail under the domain clocked at 25 MHz, 4 mA, {source(runs)}", fontsize=9)
+    figure.suptitle(f"Rail under 25 MHz bursts, domain clocked at 5 MHz, 4 mA, {source(runs)}", fontsize=9)
     save(figure, out / "bursts.png")
 
 

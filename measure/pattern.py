@@ -5,9 +5,9 @@ from measure.wrdata import DataError, record
 
 # Q of a five-bit johnson counter, one full cycle
 JOHNSON = (1, 1, 1, 1, 1, 0, 0, 0, 0, 0)
-# Q is read 4 ns before the next 25 MHz edge, since under a burst at ss_cold
-# the rail's dip stretches clock-to-output to about 32 ns
-STROBE_DELAY = 36e-9
+# Q is read late in the period, 4 ns before the next clock edge, since at
+# ss_cold the flip-flops' clock-to-output runs from 25 to 39 ns near 1.0 V
+STROBE_LEAD = 4e-9
 # the counter corrects any state within ten clocks
 FIRST_CHECKED_EDGE = 10
 
@@ -43,15 +43,39 @@ def errors(bits, pattern=JOHNSON):
                for shift in range(length))
 
 
-def strobe(time, clock, q, rail, delay=STROBE_DELAY, skip=FIRST_CHECKED_EDGE):
-    """Q's logic levels `delay` after each rising clock edge, from edge `skip` on.
+def period(edges):
+    """Mean period of evenly spaced clock `edges`.
 
-    The clock and Q swing to `rail`; the clock's edges are taken at half of
-    it, Q's levels at 30 and 70 % of it.  Fewer edges than `skip` and two
-    repeats of the counter's cycle fail.
+    Every period must lie within 5 % of the mean, which allows for edges
+    placed between samples and still fails a missing or an extra edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise DataError("pattern: two or more clock edges are needed for the period")
+    periods = np.diff(edges)
+    mean = periods.mean()
+    if periods.min() <= 0 or np.abs(periods - mean).max() > 0.05 * mean:
+        raise DataError(f"pattern: clock periods from {periods.min():.6g} to {periods.max():.6g} s are not even")
+    return mean
+
+
+def instants(time, clock, rail, lead=STROBE_LEAD, skip=FIRST_CHECKED_EDGE):
+    """Strobe instants `lead` before the next rising clock edge, from edge `skip` on.
+
+    The clock swings to `rail` and its edges are taken at half of it.  The
+    next edge is placed one measured period on, so the last edge of the record
+    gets its strobe too where the record reaches it.
     """
     edges = crossings(time, clock, rail / 2)
     if edges.size < skip + 2 * len(JOHNSON):
         raise DataError(f"pattern: {edges.size} clock edges, too few to check the pattern")
-    instants = edges[skip:] + delay
-    return sample(time, q, instants[instants <= time[-1]], 0.3 * rail, 0.7 * rail)
+    length = period(edges)
+    if not 0 < lead < length / 2:
+        raise DataError(f"pattern: a strobe {lead:.6g} s before the edge does not fit a {length:.6g} s period")
+    strobes = edges[skip:] + length - lead
+    return strobes[strobes <= time[-1]]
+
+
+def strobe(time, clock, q, rail, lead=STROBE_LEAD, skip=FIRST_CHECKED_EDGE):
+    """Q's logic levels at the strobe instants, 1 above 70 % of `rail` and 0 below 30 %."""
+    return sample(time, q, instants(time, clock, rail, lead, skip), 0.3 * rail, 0.7 * rail)

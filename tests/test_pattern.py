@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.pattern import JOHNSON, errors, sample, strobe
+from measure.pattern import JOHNSON, errors, instants, period, sample, strobe
 from measure.wrdata import DataError
 
 
@@ -117,3 +117,84 @@ def test_strobe_too_few_edges_fails():
     time, clock, q = counter(25)
     with pytest.raises(DataError, match="too few"):
         strobe(time, clock, q, 1.0)
+
+
+def clocked(cycles, length, high, change, rail=1.0, step=0.5e-9):
+    """A clock of period `length`, high for `high` of it, and a Q that takes
+    the counter's next bit `change` after each rising edge."""
+    samples = round(length / step)
+    count = np.arange(cycles * samples)
+    phase = count % samples
+    clock = np.where((phase > 0) & (phase <= round(high / step)), rail, 0.0)
+    index = count // samples - (phase < round(change / step))
+    q = rail * np.array([JOHNSON[i % len(JOHNSON)] for i in index])
+    return count * step, clock, q
+
+
+@pytest.mark.parametrize("length", [40e-9, 200e-9])
+def test_strobe_instants_from_the_measured_period(length):
+    # edge k rises from the sample at k periods to the next, so it crosses half a step later
+    time, clock, _ = clocked(40, length, 0.5 * length, 0.6 * length)
+    expected = np.arange(10, 40) * length + 0.25e-9 + length - 4e-9
+    assert instants(time, clock, 1.0) == pytest.approx(expected, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("length", [40e-9, 200e-9])
+def test_strobe_reads_bit_before_the_next_edge(length):
+    # Q holds bit k from 0.6 to 1.6 periods after edge k and the clock falls at
+    # 0.75 periods, so a strobe taken from the falling edge, a period late, at
+    # twice or half the period, or at a fixed 36 ns reads another bit
+    time, clock, q = clocked(40, length, 0.75 * length, 0.6 * length)
+    bits = strobe(time, clock, q, 1.0)
+    assert bits == [JOHNSON[k % len(JOHNSON)] for k in range(10, 10 + len(bits))]
+    assert len(bits) == 30
+    assert errors(bits) == 0
+
+
+def test_strobe_reads_before_the_edge_and_not_after():
+    # Q changes 1 ns after each edge, so a strobe 4 ns after the next edge reads bit k + 1
+    time, clock, q = clocked(40, 200e-9, 100e-9, 1e-9, step=0.25e-9)
+    assert strobe(time, clock, q, 1.0) == [JOHNSON[k % len(JOHNSON)] for k in range(10, 40)]
+
+
+def test_period_of_even_edges():
+    assert period([1e-7, 3e-7, 5e-7, 7e-7]) == pytest.approx(2e-7, rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[1e-7], [], [1e-7, 3e-7, 5.5e-7], [3e-7, 1e-7, -1e-7], [[1e-7, 3e-7]]])
+def test_uneven_or_too_few_edges_fail(edges):
+    with pytest.raises(DataError):
+        period(edges)
+
+
+def test_missing_clock_edge_fails():
+    time, clock, q = clocked(40, 200e-9, 100e-9, 120e-9)
+    clock[(time > 3.99e-6) & (time < 4.11e-6)] = 0.0
+    with pytest.raises(DataError, match="not even"):
+        strobe(time, clock, q, 1.0)
+
+
+def test_flat_clock_fails():
+    time, _, q = clocked(40, 200e-9, 100e-9, 120e-9)
+    with pytest.raises(DataError, match="too few"):
+        strobe(time, np.zeros_like(time), q, 1.0)
+
+
+@pytest.mark.parametrize("lead", [0.0, -4e-9, 100e-9])
+def test_lead_outside_the_period_fails(lead):
+    time, clock, q = clocked(40, 200e-9, 100e-9, 120e-9)
+    with pytest.raises(DataError, match="does not fit"):
+        strobe(time, clock, q, 1.0, lead=lead)
+
+
+def test_garbled_clock_fails():
+    time, clock, q = clocked(40, 200e-9, 100e-9, 120e-9)
+    clock[100] = float("nan")
+    with pytest.raises(DataError, match="not finite"):
+        strobe(time, clock, q, 1.0)
+
+
+def test_q_of_another_length_fails():
+    time, clock, q = clocked(40, 200e-9, 100e-9, 120e-9)
+    with pytest.raises(DataError, match="equal"):
+        strobe(time, clock, q[:-1], 1.0)
