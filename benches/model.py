@@ -41,13 +41,13 @@ def environment(name):
 def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
+    temp = bench.corner_temperature()
     circuit = bench.transistor_circuit(folder)
 
     # fit
     params, quality, points = bench.characterise(folder / "fit", circuit, vdd, temp)
     model = bench.model_file(folder, params)
-    (folder / "params.json").write_text(json.dumps(dict(params, corner=os.environ.get("SIGNOFF_CORNER")), indent=1) + "\n")
+    (folder / "params.json").write_text(json.dumps(dict(params, corner=os.environ.get("SIGNOFF_CORNER"), temp=temp), indent=1) + "\n")
     for name, key, scale in FITTED:
         print(f"{name} = {params[key] * scale:.6g}")
     print(f"fit_gate_scale_pf = {params['cc'] * 1e12:.6g}")
@@ -55,7 +55,7 @@ def main(folder):
     print(f"fit_follower_error = {quality['follower_error']:.4g}")
 
     # model against transistors
-    freq, transistors, model_db = bench.compare(folder, circuit, model, vdd)
+    freq, transistors, model_db = bench.compare(folder, circuit, model, vdd, temp)
     with open(folder / "psrr_compare.txt", "w") as stream:
         stream.write("# frequency_hz transistors_db model_db\n")
         for row in zip(freq, transistors, model_db):
@@ -70,10 +70,10 @@ def main(folder):
     print(f"psrr_1m_db = {bench.at(freq, model_db, 1e6):.3f}")
 
     # clocked domain
-    time, current = bench.record_domain(folder, circuit)
+    time, current = bench.record_domain(folder, circuit, temp)
     time, current = bench.simplify(time, current)
     print(f"domain_mean_ma = {bench.mean(time, current) * 1e3:.4f}")
-    print(f"rejection_10k_db = {bench.rejection(folder, model, vdd, time, current):.2f}")
+    print(f"rejection_10k_db = {bench.rejection(folder, model, vdd, temp, time, current):.2f}")
 
 
 if __name__ == "__main__":

@@ -211,6 +211,24 @@ last sample of equal times, the value after the breakpoint, and time that runs
 backwards still fails. The transient benches also write ten digits, so close
 time steps stay apart in the record.
 
+Floating substrate ring
+-----------------------
+
+The follower's substrate ring was drawn on its own net, reaching no port. DRC
+and LVS both passed, because Magic merges every substrate tap into VSS. The
+ring is now tied to a VSS bus across the top of the follower, and
+tests/test_layout.py traces every tap and n-well of the drawing to a port with
+the klayout module. A planted copy with the bus's vias removed fails that test.
+
+Overlapping via2 cuts after the repairs
+---------------------------------------
+
+After the follower gained its VSS bus and the core its boundary, the VSS runs
+from the sink row and the start-up met the VSS track at overlapping heights.
+Their via2 arrays overlapped, and the kit's DRC deck found 14 cuts longer than
+0.2 um (via2.1a_b). The layout script now merges the via2 fields of each net
+before it cuts them.
+
 Follower curve without velocity saturation
 ------------------------------------------
 
@@ -496,3 +514,29 @@ extracted run. Until then model_psrr_1m stays unmet. The model bench gives
 22.9 dB at tt and 22.1 dB at ff_hot_high on the present schematic, and the
 best that the present topology reaches on the transistors is 25.8 dB at tt,
 at the cost of its phase margin.
+
+Model runs at 27 C at every corner
+----------------------------------
+
+The model bench and the sweeps write their own decks. Those that hold the
+core include the corner's header and ran at its temperature, but those that
+hold only the fitted model had no ``.temp`` line, so ngspice ran them at 27 C
+at every corner: the model's own rise in the tail fit, the rejection under the
+clocked domain, and every sweep. The model takes its thermal voltage from the
+simulator, while its card was fitted at the corner's temperature. The tail was
+fitted 1.2 % off, model_rejection_10k read 44.39, 47.59 and 46.87 dB at
+ss_cold, ff_hot and ff_hot_high where the model at its own temperature gives
+45.02, 47.03 and 46.19 dB, and the model's 0 to 4 mA undershoot at ff_hot read
+130 mV against 154 mV at 85 C (model bench and sweeps at each corner, on the
+extracted core as drawn before its repairs).
+
+Every model deck now holds a ``.temp`` line written from the corner's header
+(or from SIGNOFF_TEMP where no header is given), the sweeps take the
+temperature from the header recorded in each run folder, and a run fails when
+its log shows an analysis at another temperature. The fit is tested on the
+synthetic core at -10, 27 and 85 C.
+
+The bleeder was fitted above 1.45 V, where the follower is off at 27 C. At
+85 C the follower still delivers tens of nA there, which moved gb by 1.6 % at
+ff_hot and by 4 % on the synthetic core. The follower's fitted current is now
+taken off before the bleeder is fitted again.

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 from string import Template
@@ -27,6 +28,10 @@ SLEW_AGREEMENT = 0.005
 # lines of an ngspice log that void a run
 FAILURES = ("error", "fatal", "unrecognized parameter", "out of bounds", "singular", "timestep too small", "source stepping failed")
 
+TEMPERATURE_LINE = re.compile(r"^[ \t]*\.temp[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+DECK_TEMPERATURE = re.compile(r"^\.temp \$\{temp\}$", re.MULTILINE)
+ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
 
 def osdi_line():
     if not OSDI.is_file():
@@ -34,20 +39,70 @@ def osdi_line():
     return f"pre_osdi {OSDI}"
 
 
-def simulate(deck, folder, fields):
-    """Write `deck` from its template into `folder`, run ngspice there, and fail on any error."""
-    template = Template((DECKS / deck).read_text())
-    text = template.substitute(osdi=osdi_line(), **fields)
+def number(text, source):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise DataError(f"{source}: {text!r} is not a temperature")
+    return value
+
+
+def header_temperature(path):
+    """The temperature in C of the one .temp line in the header at `path`."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such header")
+    found = TEMPERATURE_LINE.findall(path.read_text())
+    if len(found) != 1:
+        raise DataError(f"{path}: expected one .temp line, found {len(found)}")
+    return number(found[0], path)
+
+
+def corner_temperature(environment=None):
+    """The corner's temperature in C, from the .temp line of $SIGNOFF_HEADER, else from $SIGNOFF_TEMP."""
+    environment = os.environ if environment is None else environment
+    header = environment.get("SIGNOFF_HEADER")
+    stated = environment.get("SIGNOFF_TEMP")
+    if header:
+        temp = header_temperature(header)
+        if stated is not None and abs(number(stated, "SIGNOFF_TEMP") - temp) > 1e-6:
+            raise DataError(f"{header} holds .temp {temp:g}, while SIGNOFF_TEMP is {stated}")
+        return temp
+    if stated is None:
+        raise DataError("neither SIGNOFF_HEADER nor SIGNOFF_TEMP gives the corner's temperature")
+    return number(stated, "SIGNOFF_TEMP")
+
+
+def write_deck(deck, folder, fields, temp):
+    """Write `deck` from its template into `folder` at `temp` C, and return its path."""
+    template = (DECKS / deck).read_text()
+    # a deck without its own .temp line would run at the simulator's 27 C, or the header's
+    if len(DECK_TEMPERATURE.findall(template)) != 1:
+        raise DataError(f"{deck}: the template needs exactly one line .temp ${{temp}}")
+    text = Template(template).substitute(fields, osdi=osdi_line(), temp=f"{number(temp, deck):.6g}")
     path = Path(folder) / deck
     path.write_text(text)
+    return path
+
+
+def simulate(deck, folder, fields, temp):
+    """Write `deck` into `folder`, run ngspice there at `temp` C, and fail on any error or another temperature."""
+    path = write_deck(deck, folder, fields, temp)
     log = path.with_suffix(".log")
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    lines = log.read_text().splitlines()
-    errors = [line for line in lines if any(sign in line.lower() for sign in FAILURES)]
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if any(sign in line.lower() for sign in FAILURES)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise DataError(f"{deck}: ngspice failed ({detail}), see {log}")
+    ran = sorted({float(value) for value in ANALYSIS_TEMPERATURE.findall(text)})
+    if not ran:
+        raise DataError(f"{deck}: ngspice ran no analysis, see {log}")
+    if any(abs(value - temp) > 1e-6 for value in ran):
+        raise DataError(f"{deck}: ran at {', '.join(f'{value:g}' for value in ran)} C, not {temp:g} C, see {log}")
 
 
 def model_core(folder, params, name="model_core.spice"):
@@ -135,7 +190,7 @@ def characterise(folder, circuit, vdd, temp):
     folder.mkdir(parents=True, exist_ok=True)
     fields = {"circuit": str(circuit), "vdd": f"{vdd:.6g}"}
 
-    simulate("fit_op.sp", folder, fields)
+    simulate("fit_op.sp", folder, fields, temp)
     points = read_points(folder)
     vout_0, vout_4 = points["0"][0], points["4"][0]
     fields.update(
@@ -144,11 +199,11 @@ def characterise(folder, circuit, vdd, temp):
         vfb_4=f"{vout_4:.10f}",
         fb_low=f"{vout_4 - SLEW_STEP:.10f}",
     )
-    simulate("fit_follower.sp", folder, fields)
-    simulate("fit_ac.sp", folder, fields)
-    simulate("fit_bypass.sp", folder, fields)
-    simulate("fit_slew.sp", folder, fields)
-    simulate("fit_bias.sp", folder, dict(fields, vdd_low=f"{vdd - 0.1:.6g}", vdd_high=f"{vdd + 0.1:.6g}"))
+    simulate("fit_follower.sp", folder, fields, temp)
+    simulate("fit_ac.sp", folder, fields, temp)
+    simulate("fit_bypass.sp", folder, fields, temp)
+    simulate("fit_slew.sp", folder, fields, temp)
+    simulate("fit_bias.sp", folder, dict(fields, vdd_low=f"{vdd - 0.1:.6g}", vdd_high=f"{vdd + 0.1:.6g}"), temp)
     return fit_records(folder, vdd, temp, fields)
 
 
@@ -189,7 +244,7 @@ def fit_records(folder, vdd, temp, fields):
     for _ in range(SLEW_ROUNDS):
         params["vos"], params["ibias"] = fit.closed_loop(params, points, vdd, ut)
         core = model_core(model_folder, params)
-        simulate("fit_slew.sp", model_folder, dict(fields, circuit=str(core)))
+        simulate("fit_slew.sp", model_folder, dict(fields, circuit=str(core)), temp)
         model_slew = read_slew(model_folder)
         if abs(slew / model_slew - 1) < SLEW_AGREEMENT:
             break
@@ -220,7 +275,7 @@ def model_file(folder, params):
     return path
 
 
-def compare(folder, circuit, model, vdd):
+def compare(folder, circuit, model, vdd, temp):
     """Supply rejection in dB of the transistors and of the model, 1 kHz to 10 MHz."""
     fields = {
         "circuit": str(circuit),
@@ -228,7 +283,7 @@ def compare(folder, circuit, model, vdd):
         "model": str(model),
         "vdd": f"{vdd:.6g}",
     }
-    simulate("compare.sp", folder, fields)
+    simulate("compare.sp", folder, fields, temp)
     freq, (vdd_t, vout_t, vdd_m, vout_m) = wrdata.complex_columns(Path(folder) / "compare.txt", 4)
     transistors = 20 * np.log10(np.abs(vdd_t / vout_t))
     model_db = 20 * np.log10(np.abs(vdd_m / vout_m))
@@ -242,14 +297,14 @@ def at(freq, values, point):
     return float(np.interp(math.log10(point), np.log10(freq), values))
 
 
-def record_domain(folder, circuit):
+def record_domain(folder, circuit, temp):
     """One pattern period of the current that the domain and the load draw from a stiff rail."""
     fields = {
         "circuit": str(circuit),
         "fixture": str(ROOT / "benches" / "fixture.spice"),
         "stop": f"{PATTERN_START + PATTERN:.6g}",
     }
-    simulate("domain.sp", folder, fields)
+    simulate("domain.sp", folder, fields, temp)
     return read_domain(folder)
 
 
@@ -288,10 +343,10 @@ def pwl(time, current):
     return "\n" + "\n".join(lines) + "\n+"
 
 
-def rejection(folder, model, vdd, time, current):
+def rejection(folder, model, vdd, temp, time, current):
     """The model's rejection of a 10 kHz supply tone in dB, under the recorded load."""
     fields = {"model": str(model), "vdd": f"{vdd:.6g}", "load": pwl(time, current)}
-    simulate("rejection.sp", folder, fields)
+    simulate("rejection.sp", folder, fields, temp)
     record, (supply, rail) = wrdata.read(Path(folder) / "rejection.txt", 2)
     supply_tone = abs(tone(record, supply, 10e3, 10e-6, 2))
     rail_tone = abs(tone(record, rail, 10e3, 10e-6, 2))

@@ -21,6 +21,7 @@ GATE_SCALE = 34.5e-12
 # follower fit up to twice the largest load, where the rail's transients stay
 FOLLOWER_RANGE = 8e-3
 BLEEDER_ALONE = 1.45
+BLEEDER_ROUNDS = 2
 
 # parameters of the small-signal fit, with their bounds
 SMALL_SIGNAL = ("gm1", "go", "gin", "cgd5", "n5", "lambda5")
@@ -106,11 +107,12 @@ def fit_follower(vout, delivered, vdd, ut, params):
     """is5, vp, theta5, ib and gb from the current that the core delivers into a forced VOUT.
 
     FB is held, so the gate stays where the loop left it.  Above BLEEDER_ALONE
-    the follower is off and the bleeder alone sinks the current.  lambda5 and
-    vout0 are taken from `params` as they stand.
+    the bleeder sinks nearly all of the current.  lambda5 and vout0 are taken
+    from `params` as they stand.
     """
-    fixed = dict(params, **bleeder(vout, delivered, params))
-    vout, delivered = follower_record(vout, delivered)
+    sweep = np.asarray(vout, dtype=float), np.asarray(delivered, dtype=float)
+    fixed = dict(params, **bleeder(*sweep, params))
+    vout, delivered = follower_record(*sweep)
 
     def unpack(x):
         return dict(fixed, is5=math.exp(x[0]), vp=x[1], theta5=x[2])
@@ -118,15 +120,20 @@ def fit_follower(vout, delivered, vdd, ut, params):
     vp = float(np.interp(0.0, -delivered, vout))
     start = np.array([math.log(1e-3), vp, 1.0])
     lower = [-np.inf, -np.inf, 0.0]
-    result = least_squares(
-        lambda x: follower_residual(vout, delivered, vdd, ut, unpack(x)),
-        start,
-        bounds=(lower, np.inf),
-        x_scale=[1, 0.01, 1],
-        max_nfev=4000,
-    )
-    if not result.success:
-        raise DataError(f"follower fit: {result.message}")
+    for count in range(BLEEDER_ROUNDS + 1):
+        # hot, the follower's weak inversion still reaches past BLEEDER_ALONE, so its fitted current is taken off there
+        if count:
+            fixed.update(bleeder(sweep[0], sweep[1] - follower_current(sweep[0], vdd, unpack(start), ut), params))
+        result = least_squares(
+            lambda x: follower_residual(vout, delivered, vdd, ut, unpack(x)),
+            start,
+            bounds=(lower, np.inf),
+            x_scale=[1, 0.01, 1],
+            max_nfev=4000,
+        )
+        if not result.success:
+            raise DataError(f"follower fit: {result.message}")
+        start = result.x
     fitted = unpack(result.x)
     names = ("is5", "vp", "theta5", "ib", "gb")
     return {name: float(fitted[name]) for name in names}, float(np.max(np.abs(result.fun)))

@@ -17,7 +17,6 @@ sys.path.insert(0, str(ROOT))
 from measure import wrdata  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.periods import average  # noqa: E402
-from measure.settle import settle_time  # noqa: E402
 from measure.tone import POINTS, tone  # noqa: E402
 from measure.wrdata import DataError  # noqa: E402
 from model import bench  # noqa: E402
@@ -88,10 +87,16 @@ def read_model(folder):
 
 
 def corner_inputs(folder):
-    """Model card, supply and the simplified load of one fitted run."""
+    """Model card, supply, temperature and the simplified load of one fitted run.
+
+    The temperature is the .temp line of the header that signoff wrote for the
+    run, since the card holds none and the model takes its thermal voltage
+    from the simulator.
+    """
     model, params = read_model(folder)
+    temp = bench.header_temperature(Path(folder).resolve() / "header.spice")
     time, current = bench.simplify(*bench.read_domain(folder))
-    return model, params["vdd0"], time, current
+    return model, params["vdd0"], temp, time, current
 
 
 def clear_of_pattern(frequency, periods=PERIODS, pattern=bench.PATTERN, points=POINTS):
@@ -116,7 +121,7 @@ def step_label(low, high):
 
 # runs, each in its own folder and process
 
-def tone_run(folder, model, vdd, load, frequency, amplitude):
+def tone_run(folder, model, vdd, temp, load, frequency, amplitude):
     """Complex tone bins of supply and rail of the model under the load, with a supply tone of `amplitude`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -128,7 +133,7 @@ def tone_run(folder, model, vdd, load, frequency, amplitude):
         "amplitude": f"{amplitude:.6g}",
         "stop": f"{SETTLING + PERIODS / frequency + OVERRUN:.9g}",
     }
-    bench.simulate("sweep_rejection.sp", folder, fields)
+    bench.simulate("sweep_rejection.sp", folder, fields, temp)
     record = folder / "sweep_rejection.txt"
     time, (supply, rail) = wrdata.read(record, 2)
     # remove the record once measured, since the 1 kHz one alone is some 40 MB
@@ -136,16 +141,16 @@ def tone_run(folder, model, vdd, load, frequency, amplitude):
     return tone(time, supply, frequency, SETTLING, PERIODS), tone(time, rail, frequency, SETTLING, PERIODS)
 
 
-def bench_run(folder, model, vdd, time, current):
+def bench_run(folder, model, vdd, temp, time, current):
     """The model bench's own rejection at 10 kHz, on the same card and load."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    value = bench.rejection(folder, model, vdd, time, current)
+    value = bench.rejection(folder, model, vdd, temp, time, current)
     (folder / "rejection.txt").unlink()
     return value
 
 
-def step_run(folder, model, vdd, low, high):
+def step_run(folder, model, vdd, temp, low, high):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     fields = {
@@ -154,7 +159,7 @@ def step_run(folder, model, vdd, low, high):
         "low": f"{low:.9g}",
         "slope": f"{(high - low) / STEP.STEP_HIGH:.9g}",
     }
-    bench.simulate("sweep_step.sp", folder, fields)
+    bench.simulate("sweep_step.sp", folder, fields, temp)
     return step_record(folder / "sweep_step.txt")
 
 
@@ -176,19 +181,9 @@ def rejection(frequency, toned, quiet):
     return 20 * math.log10(abs(supply) / abs(rail)), 20 * math.log10(share) if share > 0 else -math.inf
 
 
-def fall_recovery(time, step, vout):
-    """Time after the falling load edge from which the rail stays within the step bench's band of its last level."""
-    down = crossings(time, step, STEP.STEP_HIGH / 2, rising=False)
-    if down.size != 1:
-        raise DataError(f"step: expected one falling load edge, found {down.size}")
-    final = average(time, vout, time[-1] - STEP.LEVEL_WINDOW, time[-1])
-    first = np.searchsorted(time, down[0], side="right") - 1
-    return settle_time(time[first:], vout[first:], final, STEP.BAND, down[0])
-
-
 def step_figures(time, step, vout):
-    """Undershoot, recovery and overshoot as the step bench gives them, and the recovery after the fall."""
-    return (*STEP.figures(time, step, vout), fall_recovery(time, step, vout))
+    """Undershoot, recovery, overshoot and the settling after the release, as the step bench gives them."""
+    return STEP.figures(time, step, vout)
 
 
 def step_record(path):
@@ -202,8 +197,8 @@ def step_record(path):
 
 
 def transistor_step(folder):
-    """Figures of the transistor step bench's rail with the domain alone."""
-    time, (step, vout, _) = wrdata.read(Path(folder) / "step.dat", 3)
+    """Figures of the transistor step bench's rail from 0.5 mA with the domain alone, its first of four."""
+    time, (step, vout, *_) = wrdata.read(Path(folder) / "step.dat", 5)
     return step_figures(time, step, vout)
 
 
@@ -212,23 +207,23 @@ def transistor_step(folder):
 def jobs(corners, inputs, out):
     """Every run as (key, function, arguments), longest first."""
     listed = []
-    loads = {corner: bench.pwl(*inputs[corner][2:]) for corner in corners}
+    loads = {corner: bench.pwl(*inputs[corner][3:]) for corner in corners}
     for frequency in FREQUENCIES:
         for corner in corners:
-            model, vdd, _, _ = inputs[corner]
+            model, vdd, temp, _, _ = inputs[corner]
             load = loads[corner]
             for kind, amplitude in (("tone", AMPLITUDE), ("quiet", 0.0)):
                 folder = out / corner / f"{kind}_{frequency:.0f}"
-                listed.append(((corner, kind, frequency), tone_run, (folder, model, vdd, load, frequency, amplitude)))
+                listed.append(((corner, kind, frequency), tone_run, (folder, model, vdd, temp, load, frequency, amplitude)))
         if frequency == 10e3:
             for corner in corners:
-                model, vdd, time, current = inputs[corner]
-                listed.append(((corner, "bench"), bench_run, (out / corner / "bench", model, vdd, time, current)))
+                model, vdd, temp, time, current = inputs[corner]
+                listed.append(((corner, "bench"), bench_run, (out / corner / "bench", model, vdd, temp, time, current)))
     for low, high in LOAD_STEPS:
         for corner in corners:
-            model, vdd, _, _ = inputs[corner]
+            model, vdd, temp, _, _ = inputs[corner]
             folder = out / corner / f"step_{low * 1e3:g}_{high * 1e3:g}ma"
-            listed.append(((corner, "step", low, high), step_run, (folder, model, vdd, low, high)))
+            listed.append(((corner, "step", low, high), step_run, (folder, model, vdd, temp, low, high)))
     return listed
 
 
@@ -250,7 +245,7 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def report(corners, results, transistors, runs, steps):
+def report(corners, results, transistors, runs, steps, temperatures):
     rejections = {}
     for corner in corners:
         for frequency in FREQUENCIES:
@@ -269,6 +264,8 @@ def report(corners, results, transistors, runs, steps):
         "# Model sweeps",
         "",
         f"Fitted runs from {Path(runs).resolve()}, transistor steps from {Path(steps).resolve()}.",
+        "Every model run is made at its corner's temperature: "
+        + ", ".join(f"{corner} {temperatures[corner]:g} C" for corner in corners) + ".",
         "",
         "## Supply rejection under the clocked domain (dB)",
         "",
@@ -348,7 +345,8 @@ def main(argv=None):
 
     args.out.mkdir(parents=True, exist_ok=True)
     results = run_all(jobs(corners, inputs, args.out.resolve()), args.jobs)
-    text = report(corners, results, transistors, args.runs, args.steps)
+    temperatures = {corner: inputs[corner][2] for corner in corners}
+    text = report(corners, results, transistors, args.runs, args.steps, temperatures)
     (args.out / "sweeps.md").write_text(text)
     print(text, end="")
 

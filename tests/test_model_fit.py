@@ -1,5 +1,6 @@
 import math
 import shutil
+from string import Template
 
 import numpy as np
 import pytest
@@ -31,13 +32,17 @@ KNOWN = {
     "cr": 200e-12,
 }
 
-@pytest.fixture(scope="module")
-def synthetic(tmp_path_factory):
+# the typical corner's temperature and the specified extremes
+TEMPERATURES = (27, -10, 85)
+
+
+@pytest.fixture(scope="module", params=TEMPERATURES, ids=lambda temp: f"{temp}C")
+def synthetic(request, tmp_path_factory):
     if not bench.OSDI.is_file():
         pytest.fail(f"no compiled model at {bench.OSDI}: run make model")
     folder = tmp_path_factory.mktemp("synthetic")
     circuit = bench.model_core(folder, KNOWN, name="synthetic.spice")
-    params, quality, points = bench.characterise(folder / "fit", circuit, 1.8, 27)
+    params, quality, points = bench.characterise(folder / "fit", circuit, 1.8, request.param)
     return params, quality, points
 
 
@@ -124,6 +129,18 @@ def test_follower_fit_recovers_its_curve():
     assert fitted["vp"] == pytest.approx(1.13, abs=1e-4)
 
 
+@pytest.mark.parametrize("temp", [27, 85])
+def test_follower_fit_takes_the_hot_follower_off_the_bleeder(temp):
+    # at 85 C the follower still delivers tens of nA above BLEEDER_ALONE, enough to move gb by 4 %
+    params = dict(KNOWN, vp=1.16)
+    ut = fit.thermal_voltage(temp)
+    vout = np.arange(0.85, 1.6, 2.5e-3)
+    delivered = fit.follower_current(vout, 1.8, params, ut) - fit.bleed_current(vout, params)
+    fitted, _ = fit.fit_follower(vout, delivered, 1.8, ut, dict(params, theta5=0.0))
+    assert fitted["gb"] == pytest.approx(KNOWN["gb"], rel=0.005)
+    assert fitted["ib"] == pytest.approx(KNOWN["ib"], rel=1e-4)
+
+
 def test_mean_and_simplify_keep_the_charge():
     time = np.linspace(0, 2e-6, 4001)
     current = 0.5e-3 + 7e-3 * (np.sin(2 * np.pi * time / 2e-7) > 0)
@@ -168,4 +185,115 @@ def test_failed_simulation_stops_the_fit(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed"
     missing = tmp_path / "nowhere.spice"
     with pytest.raises(DataError, match="ngspice failed"):
-        bench.simulate("fit_op.sp", tmp_path, {"circuit": str(missing), "vdd": "1.8"})
+        bench.simulate("fit_op.sp", tmp_path, {"circuit": str(missing), "vdd": "1.8"}, 27)
+
+
+# temperature of the decks
+
+def placeholders(deck):
+    """Every field of a deck's template but osdi and temp, filled with a number."""
+    names = Template((bench.DECKS / deck).read_text()).get_identifiers()
+    return {name: "1.0" for name in names if name not in ("osdi", "temp")}
+
+
+DECKS = sorted(path.name for path in bench.DECKS.glob("*.sp"))
+
+
+def test_model_decks_are_found():
+    assert {"rejection.sp", "fit_slew.sp", "sweep_rejection.sp", "sweep_step.sp", "compare.sp"} <= set(DECKS)
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_deck_carries_the_corner_temperature(tmp_path, deck):
+    for temp, line in ((-10, ".temp -10"), (85, ".temp 85"), (27, ".temp 27")):
+        text = bench.write_deck(deck, tmp_path, placeholders(deck), temp).read_text()
+        assert [row for row in text.splitlines() if row.startswith(".temp")] == [line]
+
+
+def fake_decks(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(bench, "DECKS", tmp_path)
+    (tmp_path / "probe.sp").write_text(text)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+PROBE = """temperature probe
+.temp ${temp}
+R1 a 0 1k
+V1 a 0 1
+.control
+op
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("temp", [-10, 85])
+def test_simulation_runs_at_the_corner_temperature(tmp_path, monkeypatch, temp):
+    folder = fake_decks(tmp_path, monkeypatch, PROBE)
+    bench.simulate("probe.sp", folder, {}, temp)
+    assert f"Doing analysis at TEMP = {temp:.6f}" in (folder / "probe.log").read_text()
+
+
+def test_simulation_at_another_temperature_fails(tmp_path, monkeypatch):
+    # a later .temp wins in ngspice, as the header's would if it came after the deck's
+    folder = fake_decks(tmp_path, monkeypatch, PROBE.replace(".temp ${temp}", ".temp ${temp}\n.temp 27"))
+    bench.simulate("probe.sp", folder, {}, 27)
+    with pytest.raises(DataError, match="ran at 27 C, not 85 C"):
+        bench.simulate("probe.sp", folder, {}, 85)
+
+
+@pytest.mark.parametrize("text", [PROBE.replace(".temp ${temp}\n", ""), PROBE.replace(".temp ${temp}", ".temp 85")])
+def test_deck_without_its_temperature_fails(tmp_path, monkeypatch, text):
+    folder = fake_decks(tmp_path, monkeypatch, text)
+    with pytest.raises(DataError, match=r"\.temp \$\{temp\}"):
+        bench.simulate("probe.sp", folder, {}, 85)
+
+
+def header(tmp_path, *lines):
+    path = tmp_path / "header.spice"
+    path.write_text("\n".join(["* ff_hot", ".option seed=1", *lines, ".param vdd=1.95"]) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("temp", [-10.0, 85.0])
+def test_corner_temperature_from_the_header(tmp_path, temp):
+    path = header(tmp_path, f".temp {temp}")
+    assert bench.corner_temperature({"SIGNOFF_HEADER": path}) == temp
+    assert bench.corner_temperature({"SIGNOFF_HEADER": path, "SIGNOFF_TEMP": f"{temp:g}"}) == temp
+
+
+def test_corner_temperature_from_the_environment():
+    assert bench.corner_temperature({"SIGNOFF_TEMP": "-10"}) == -10.0
+    assert bench.corner_temperature({"SIGNOFF_TEMP": "85"}) == 85.0
+
+
+@pytest.mark.parametrize(
+    "lines, stated, message",
+    [
+        ((".temp 85",), "-10", "SIGNOFF_TEMP is -10"),
+        ((".temp -10",), "85", "SIGNOFF_TEMP is 85"),
+        ((), "85", "found 0"),
+        ((".temp 85", ".temp -10"), None, "found 2"),
+        ((".temp hot",), None, "not a temperature"),
+        ((".temp nan",), None, "not a temperature"),
+    ],
+)
+def test_wrong_header_temperature_fails(tmp_path, lines, stated, message):
+    environment = {"SIGNOFF_HEADER": header(tmp_path, *lines)}
+    if stated is not None:
+        environment["SIGNOFF_TEMP"] = stated
+    with pytest.raises(DataError, match=message):
+        bench.corner_temperature(environment)
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_TEMP": ""}, {"SIGNOFF_TEMP": "warm"}])
+def test_missing_temperature_fails(environment):
+    with pytest.raises(DataError):
+        bench.corner_temperature(environment)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(DataError, match="no such header"):
+        bench.corner_temperature({"SIGNOFF_HEADER": str(tmp_path / "none.spice"), "SIGNOFF_TEMP": "27"})

@@ -33,11 +33,18 @@ def write_domain(folder, toggles=(2.505e-6, 3.505e-6)):
     np.savetxt(Path(folder) / "domain.txt", columns, fmt="%.10e")
 
 
-def corner_folder(path, name="tt"):
+def write_header(folder, *lines):
+    """A header as signoff writes it for a run, with the given temperature lines."""
+    text = ["* corner", ".option seed=1", *lines, ".param vdd=1.8"]
+    (Path(folder) / "header.spice").write_text("\n".join(text) + "\n")
+
+
+def corner_folder(path, name="tt", temp=27):
     folder = path / name
     folder.mkdir(parents=True)
     shutil.copy(CARD, folder / "model.spice")
     write_domain(folder)
+    write_header(folder, f".temp {temp}")
     return folder
 
 
@@ -120,7 +127,7 @@ def rail_step(droop=0.1, kick=0.08, tau=0.4e-6, regulation=0.012):
 def test_fall_recovery_of_known_rail(tau):
     time, step, vout = rail_step(tau=tau)
     # from 68 mV over the final level to 10 mV, after the edge's mid-point
-    assert sweeps.fall_recovery(time, step, vout) == pytest.approx(0.5e-9 + tau * math.log(6.8), rel=1e-2)
+    assert sweeps.step_figures(time, step, vout)[3] == pytest.approx(0.5e-9 + tau * math.log(6.8), rel=1e-2)
 
 
 def test_step_figures_with_reversed_edges_fail():
@@ -131,8 +138,8 @@ def test_step_figures_with_reversed_edges_fail():
 
 def test_fall_recovery_needs_one_falling_edge():
     time, step, vout = rail_step()
-    with pytest.raises(DataError, match="one falling load edge"):
-        sweeps.fall_recovery(time, np.where(time > 12e-6, 1.8, step), vout)
+    with pytest.raises(DataError, match="one falling load edge, found 1 and 0"):
+        sweeps.step_figures(time, np.where(time > 12e-6, 1.8, step), vout)
 
 
 def test_step_record_of_known_rail(tmp_path):
@@ -143,9 +150,32 @@ def test_step_record_of_known_rail(tmp_path):
     undershoot, recovery, overshoot, fall, rise = sweeps.step_record(tmp_path / "sweep_step.txt")
     assert undershoot == pytest.approx(0.1, abs=5e-4)
     assert recovery == pytest.approx(0.4e-6 * math.log(8.8), rel=1e-2)
-    assert overshoot == pytest.approx(0.08, abs=5e-4)
+    # the overshoot is taken above the level at the end of the record, as in the step bench
+    assert overshoot == pytest.approx(0.068, abs=5e-4)
     assert fall == pytest.approx(0.4e-6 * math.log(6.8), rel=1e-2)
     assert rise == pytest.approx(0.05, abs=1e-3)
+
+
+def write_steps(folder, rails):
+    time, step, _ = rail_step()
+    columns = [column for rail in (step, *rails) for column in (time, rail)]
+    np.savetxt(Path(folder) / "step.dat", np.column_stack(columns), fmt="%.10e")
+
+
+def test_transistor_step_takes_the_first_rail(tmp_path):
+    time, step, vout = rail_step()
+    _, _, deeper = rail_step(droop=0.2, kick=0.15)
+    write_steps(tmp_path, (vout, deeper, deeper, deeper))
+    assert sweeps.transistor_step(tmp_path)[0] == pytest.approx(0.1, abs=5e-4)
+    write_steps(tmp_path, (deeper, vout, vout, vout))
+    assert sweeps.transistor_step(tmp_path)[0] == pytest.approx(0.2, abs=5e-4)
+
+
+def test_transistor_step_of_another_bench_fails(tmp_path):
+    _, _, vout = rail_step()
+    write_steps(tmp_path, (vout, vout))
+    with pytest.raises(DataError, match="expected 10 columns, found 6"):
+        sweeps.transistor_step(tmp_path)
 
 
 # inputs
@@ -180,9 +210,10 @@ def test_missing_model_card_fails(tmp_path):
 
 
 def test_corner_inputs_of_a_written_run(tmp_path):
-    model, vdd, time, current = sweeps.corner_inputs(corner_folder(tmp_path))
+    model, vdd, temp, time, current = sweeps.corner_inputs(corner_folder(tmp_path))
     assert model == (tmp_path / "tt" / "model.spice").resolve()
     assert vdd == 1.8
+    assert temp == 27.0
     assert time[0] == 0 and time[-1] == pytest.approx(bench.PATTERN)
     # ten bursts of 5 ns in the period, eight of 2 mA and two of 3 mA
     assert bench.mean(time, current) - 4e-3 == pytest.approx((8 * 2e-3 + 2 * 3e-3) * 5e-9 / 2e-6, rel=0.1)
@@ -200,6 +231,30 @@ def test_domain_record_with_a_wrong_pattern_fails(tmp_path):
     folder = corner_folder(tmp_path)
     write_domain(folder, toggles=(2.305e-6, 2.905e-6, 3.305e-6, 3.905e-6))
     with pytest.raises(DataError, match="toggled 4 times"):
+        sweeps.corner_inputs(folder)
+
+
+def test_corner_temperatures_are_the_recorded_ones(tmp_path):
+    cold = sweeps.corner_inputs(corner_folder(tmp_path, "ss_cold", -10.0))
+    hot = sweeps.corner_inputs(corner_folder(tmp_path, "ff_hot", 85.0))
+    assert (cold[2], hot[2]) == (-10.0, 85.0)
+
+
+@pytest.mark.parametrize(
+    "lines, message",
+    [((), "found 0"), ((".temp 85", ".temp -10"), "found 2"), ((".temp cold",), "not a temperature")],
+)
+def test_header_without_one_temperature_fails(tmp_path, lines, message):
+    folder = corner_folder(tmp_path)
+    write_header(folder, *lines)
+    with pytest.raises(DataError, match=message):
+        sweeps.corner_inputs(folder)
+
+
+def test_run_without_its_header_fails(tmp_path):
+    folder = corner_folder(tmp_path)
+    (folder / "header.spice").unlink()
+    with pytest.raises(DataError, match="no such header"):
         sweeps.corner_inputs(folder)
 
 
@@ -232,12 +287,24 @@ def test_missing_runs_folder_fails(tmp_path):
 def test_sweep_agrees_with_the_model_bench_at_10_khz(tmp_path):
     if not bench.OSDI.is_file():
         pytest.fail(f"no compiled model at {bench.OSDI}: run make model")
-    model, vdd, time, current = sweeps.corner_inputs(corner_folder(tmp_path))
+    model, vdd, temp, time, current = sweeps.corner_inputs(corner_folder(tmp_path))
     load = bench.pwl(time, current)
-    toned = sweeps.tone_run(tmp_path / "tone", model, vdd, load, 10e3, sweeps.AMPLITUDE)
-    quiet = sweeps.tone_run(tmp_path / "quiet", model, vdd, load, 10e3, 0.0)
+    toned = sweeps.tone_run(tmp_path / "tone", model, vdd, temp, load, 10e3, sweeps.AMPLITUDE)
+    quiet = sweeps.tone_run(tmp_path / "quiet", model, vdd, temp, load, 10e3, 0.0)
     rejection, share = sweeps.rejection(10e3, toned, quiet)
     assert abs(toned[0]) == pytest.approx(sweeps.AMPLITUDE, rel=0.01)
-    reference = sweeps.bench_run(tmp_path / "bench", model, vdd, time, current)
+    reference = sweeps.bench_run(tmp_path / "bench", model, vdd, temp, time, current)
     assert rejection == pytest.approx(reference, abs=sweeps.AGREEMENT)
     assert share < -40
+
+
+@pytest.mark.parametrize("name, temp", [("ss_cold", -10.0), ("ff_hot", 85.0)])
+def test_sweep_runs_at_the_recorded_temperature(tmp_path, name, temp):
+    if not bench.OSDI.is_file():
+        pytest.fail(f"no compiled model at {bench.OSDI}: run make model")
+    model, vdd, found, time, current = sweeps.corner_inputs(corner_folder(tmp_path, name, temp))
+    sweeps.step_run(tmp_path / "step", model, vdd, found, 0.5e-3, 4e-3)
+    sweeps.tone_run(tmp_path / "tone", model, vdd, found, bench.pwl(time, current), 1e6, sweeps.AMPLITUDE)
+    for deck in (tmp_path / "step" / "sweep_step.sp", tmp_path / "tone" / "sweep_rejection.sp"):
+        assert f".temp {temp:g}" in deck.read_text().splitlines()
+        assert f"Doing analysis at TEMP = {temp:.6f}" in deck.with_suffix(".log").read_text()

@@ -3,6 +3,7 @@ khoquietrail model bench, supply rejection of the transistors and of the model, 
 .include ${circuit}
 .include ${regulator}
 .include ${model}
+.temp ${temp}
 
 * transistors
 Vsupply_transistors supply_transistors 0 dc ${vdd} ac 1

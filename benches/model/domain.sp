@@ -2,6 +2,7 @@ khoquietrail model bench, supply current of the clocked domain and the load on a
 
 .include ${circuit}
 .include ${fixture}
+.temp ${temp}
 
 .options reltol=1e-5
 

@@ -1,6 +1,7 @@
 khoquietrail model fit, small-signal records of the core with the loop opened at FB
 
 .include ${circuit}
+.temp ${temp}
 
 Vref vref 0 1.0
 

@@ -1,6 +1,7 @@
 khoquietrail model fit, bleeder current against the supply with the follower off
 
 .include ${circuit}
+.temp ${temp}
 
 Vsupply vdd 0 ${vdd}
 Vref vref 0 1.0

@@ -1,6 +1,7 @@
 khoquietrail model fit, admittance of the bypass array
 
 .include ${circuit}
+.temp ${temp}
 
 Vforce node 0 dc 1.0 ac 1
 Xbypass node 0 bypass

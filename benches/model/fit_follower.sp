@@ -1,6 +1,7 @@
 khoquietrail model fit, current into a forced output with the loop open and the gate held
 
 .include ${circuit}
+.temp ${temp}
 
 Vsupply vdd 0 ${vdd}
 Vref vref 0 1.0

@@ -1,6 +1,7 @@
 khoquietrail model fit, closed-loop operating points of the core over load
 
 .include ${circuit}
+.temp ${temp}
 
 Vsupply vdd 0 ${vdd}
 Vref vref 0 1.0

@@ -1,6 +1,7 @@
 khoquietrail model fit, rise of the output with FB stepped down and the loop open, 4 mA
 
 .include ${circuit}
+.temp ${temp}
 
 Vsupply vdd 0 ${vdd}
 Vref vref 0 1.0

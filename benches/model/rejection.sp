@@ -1,6 +1,7 @@
 khoquietrail model bench, 10 kHz supply tone under the clocked domain's recorded current, model
 
 .include ${model}
+.temp ${temp}
 
 .options reltol=1e-5
 

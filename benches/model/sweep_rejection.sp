@@ -1,6 +1,7 @@
 khoquietrail model sweep, supply tone under the clocked domain's recorded current
 
 .include ${model}
+.temp ${temp}
 
 .options reltol=1e-5
 

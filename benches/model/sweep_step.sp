@@ -1,6 +1,7 @@
 khoquietrail model sweep, load step with 1 ns edges on the model and its bypass capacitance
 
 .include ${model}
+.temp ${temp}
 
 Vsupply supply 0 ${vdd}
 Rsupply supply vdd 0.5
