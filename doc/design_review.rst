@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, and each finding below is a concrete case that
 breaks the plan, worked by hand. A second reading of the plan added the cases
 B1 to B3. The landed schematic was then reviewed in turn, with its benches run
-at six crossings, which gave the cases D1 to D5. Every case names the test,
+at six crossings, which gave the cases D1 to D5. The complete regulator, with
+the core drawn and extracted, the model and the datasheet, was reviewed last,
+with cases run on the extracted core outside CI, which gave E1 to E14. Every case names the test,
 bench or sign-off row that covers it in the project. Rows are those of ``signoff/khoquietrail.limits.toml``.
 
 .. list-table::
@@ -142,14 +144,11 @@ bench or sign-off row that covers it in the project. Rows are those of ``signoff
      - tests/test_beta_multiplier.py; the bias bench at the crossings
    * - D3
      - Under 145 pC bursts the domain miscounted at ss_cold.
-     - open
+     - high
      - The load fixture's clock buffer was shorted by a node name that
-       differs only in case, and was mended. With it in circuit the domain
-       needs at least 1.02 V at ss_cold, above what a rail held at 1.00 V
-       gives. Three attempts in the regulator are recorded, and the row stays
-       open with its best figure (Design failures, Domain miscounts at
-       ss_cold).
-     - row main_domain, listed in signoff/pending; tests/test_netlist.py
+       differs only in case, and was mended. The remaining miscount was the
+       kit's cells at ss and -10 C, not the rail, and is closed by E1.
+     - row main_domain at every corner; tests/test_netlist.py
    * - D4
      - A dead generator stopped the bias bench's script instead of failing a
        row with a figure.
@@ -162,5 +161,118 @@ bench or sign-off row that covers it in the project. Rows are those of ``signoff
      - The datasheet must state a 0 to 4 mA step, the quiescent current at
        every corner and slow supply ramps.
      - note
-     - To be stated in the datasheet, which is not written yet.
-     - listed in signoff/pending (datasheet)
+     - Stated in the datasheet. The step bench runs the 0 to 4 mA step
+       beside the specification's step.
+     - the step bench's no-load rails; the datasheet's runs Q, Q17 and R
+   * - E1
+     - main_domain at ss_cold judged the kit cells' speed, not the
+       regulator. At ss and -10 C the flip-flops' internal clock pulls up
+       through pfet_01v8_hvt at threshold (near 0.99 V), so the cells do not
+       count at 25 MHz on any rail within 25 mV of 1.00 V (70 of 142 errors
+       on a stiff rail at 0.975 and 1.000 V).
+     - high
+     - The domain is clocked at 5 MHz with its rising edge on every fifth
+       sink burst, the sink unchanged at 25 MHz, and Q is strobed 4 ns
+       before the next domain edge. The failure note is corrected.
+     - row main_domain at every corner; ``make domain`` (the domain alone on
+       a stiff rail); tests/test_pattern.py
+   * - E2
+     - The model's transient decks ran at 27 C at every corner, while the
+       card was fitted at the corner's temperature, so model_rejection_10k
+       was off by up to 0.73 dB and the model's undershoot at ff_hot by
+       24 mV.
+     - high
+     - Every deck that the model bench and ``make sweeps`` write carries the
+       corner's temperature, and a deck without one fails.
+     - model rows at every corner; tests/test_model_fit.py (synthetic core
+       at -10 and 85 C); tests/test_sweeps.py
+   * - E3
+     - model_agreement compares a figure that the fit minimises, since
+       (1 - L)/S from the fit's own records gives it within 0.17 dB.
+     - high
+     - Not built yet. The band from 30 to 300 kHz is to be left out of the
+       fit, and the undershoot compared.
+     - listed in signoff/pending (model-prediction)
+   * - E4
+     - The fit leaves one scale free, so n5, gm1, gin, go, cgd5 and itail
+       rest on start values (n5 from 1.06 to 1.41 at under 0.8 % of cost).
+     - medium
+     - Not built yet. GATE's response is to be fitted too.
+     - listed in signoff/pending (model-scale)
+   * - E5
+     - The model has no OTA mirror pole, so its loop phase is optimistic
+       (80.6 against 71.6 deg at unity gain, tt, no load).
+     - medium
+     - Not built yet. A second OTA pole is to be fitted above 1 MHz.
+     - listed in signoff/pending (model-mirror-pole)
+   * - E6
+     - The loop holds 50 deg only up to about 0.4 nF of domain capacitance
+       at ff_hot, while a real 4 mA domain carries 0.3 to 1.5 nF (1 nF, no
+       load: 36.5 to 44.8 deg).
+     - high
+     - Not built yet. The datasheet limits the domain capacitance to the
+       200 pF that the benches run.
+     - listed in signoff/pending (domain-capacitance); the datasheet's load
+       limits
+   * - E7
+     - Release was not judged. The release from 4 mA to no load lifts the
+       rail by 125 to 148 mV, which no bench printed.
+     - medium
+     - The step bench also runs the 0 to 4 mA step, and prints the overshoot
+       and the settling to within 10 mV after the release to 0.5 mA and to
+       no load, with no and 200 pF of domain capacitance. Release with 10 to
+       20 nF stays outside the supported load (E6).
+     - row release_settle (the project's own, at most 3 us) at every
+       corner; tests/test_load_benches.py; the datasheet
+   * - E8
+     - No current limit. VOUT shorted through 1 Ohm draws 142 mA at ff_hot
+       and 162 mA at ff, 1.95 V, -10 C, and the rail peaks at 1.94 V when the
+       short ends.
+     - high
+     - Not built yet. The datasheet states the short current that the core
+       draws.
+     - listed in signoff/pending (current-limit); the short bench
+   * - E9
+     - The follower's substrate ring reached no port, which LVS cannot see
+       because Magic merges the substrate into VSS.
+     - high
+     - The ring is tied to VSS, and every tap and well of the drawing is
+       checked for a path to a port.
+     - tests/test_layout.py, with the planted case
+       tests/cases/ring_untied.patch
+   * - E10
+     - The core had no boundary, and wells and plates touched its edges, so
+       abutted standard cells could merge their n-well with the core's.
+     - high
+     - A boundary on 235/4 with every well, tap, diffusion and MIM plate at
+       least 2 um inside it. The datasheet states the metals blocked over
+       the core.
+     - tests/test_layout.py, with the planted case
+       tests/cases/margin_narrow.patch; the datasheet
+   * - E11
+     - The VBN diode was drawn alone on a minimum island, so stress runs its
+       copies 7 to 13 % high. No extracted netlist carries it.
+     - medium
+     - The diode is an inner finger of the shared sink row, with the same
+       neighbours as the sinks.
+     - the layout; row iq
+   * - E12
+     - The core's own metal between the VOUT pin and the follower (0.92 Ohm)
+       is in no netlist.
+     - medium
+     - VOUT's track and pin lie over the follower, with vias along each
+       source strip. The datasheet gives the power path's resistance from
+       the drawing.
+     - row burst_rail; the datasheet
+   * - E13
+     - The load limit read as 4 mA beside the domain's own current.
+     - low
+     - At most 4 mA mean out of VOUT, the domain's own current included.
+     - the datasheet and README
+   * - E14
+     - signoff's table.md and values.csv say "on the schematic" for every
+       row of a models configuration.
+     - note
+     - Documents that cite those files say which netlist each run used,
+       from each run's cells.spice.
+     - README and the datasheet
