@@ -23,8 +23,12 @@ model bench and of the transistor step bench. After a whole sign-off run,
 
 Every subfolder of the run folder is taken as a corner, and tt, ss_cold,
 ff_hot and ff_hot_high must all be present. Each must hold the model bench's
-``model.spice`` (the fitted card) and ``domain.txt`` (the recorded load), and
-the script stops with a message if one is missing or malformed. The tables are
+``model.spice`` (the fitted card), ``domain.txt`` (the recorded load) and
+``header.spice`` (the corner's header, from which the temperature is read),
+and the script stops with a message if one is missing or malformed. Every
+deck of the sweep runs at its corner's temperature, and a run whose log shows
+an analysis at another temperature fails. The step bench's ``step.dat`` holds
+four rails, and the first (0.5 to 4 mA, domain alone) is compared. The tables are
 printed and written to ``sweeps.md`` in the output folder.
 
 .. list-table::
@@ -47,14 +51,14 @@ printed and written to ``sweeps.md`` in the output folder.
      - simulations at once, 1 or 2
      - 2
 
-Every ngspice run uses one thread. With two jobs the whole sweep took 7 min
-19 s on a shared machine.
+Every ngspice run uses one thread. With two jobs the whole sweep took 5 min
+33 s, beside a sign-off run on the same machine.
 
 The tables below are from model/sweeps.py, as ``make sweeps`` runs it, on the
-whole sign-off run of the README's results table, which .ci/run made in a
-clean clone and whose model bench fitted the model from the extracted core at
-each corner. The transistor step figures come from the step bench of the same
-run.
+whole sign-off run of the README's results table (run S), which .ci/run made
+in a clean clone and whose model bench fitted the model from the extracted
+core at each corner. The transistor step figures come from the step bench of
+the same run.
 
 Supply rejection
 ----------------
@@ -84,7 +88,7 @@ at 20, 100 and 200 kHz lie between those of their clear neighbours.
 
 The sweep also runs the model bench's own 10 kHz rejection on the same card
 and load, and stops if the two differ by more than 0.1 dB. They differ by at
-most 0.051 dB. The difference comes from the 5 ns grid, since at tt the same
+most 0.032 dB. The difference comes from the 5 ns grid, since at tt the same
 deck without the grid gave the bench's figure to 0.01 dB.
 
 .. list-table:: Rejection under the clocked domain, model (dB)
@@ -99,81 +103,81 @@ deck without the grid gave the bench's figure to 0.01 dB.
    * - 1 kHz
      - clear
      - 46.74
-     - 45.29
-     - 47.85
-     - 47.59
+     - 45.67
+     - 47.44
+     - 47.18
    * - 2 kHz
      - clear
      - 46.72
-     - 45.26
-     - 47.84
-     - 47.56
+     - 45.65
+     - 47.42
+     - 47.14
    * - 5 kHz
      - clear
      - 46.59
-     - 45.06
-     - 47.78
-     - 47.40
+     - 45.50
+     - 47.33
+     - 46.91
    * - 10 kHz
      - clear
      - 46.17
-     - 44.39
-     - 47.54
-     - 46.85
+     - 45.00
+     - 47.00
+     - 46.17
    * - 20 kHz
      - quiet run subtracted
-     - 44.82
-     - 42.43
-     - 46.69
-     - 45.18
+     - 44.81
+     - 43.44
+     - 45.89
+     - 44.07
    * - 25 kHz
      - clear
      - 44.02
-     - 41.39
-     - 46.15
-     - 44.24
+     - 42.55
+     - 45.21
+     - 42.97
    * - 50 kHz
      - clear
-     - 40.25
-     - 37.00
-     - 43.21
-     - 40.11
+     - 40.24
+     - 38.55
+     - 41.79
+     - 38.45
    * - 100 kHz
      - quiet run subtracted
      - 35.14
-     - 31.72
-     - 38.53
-     - 34.87
+     - 33.39
+     - 36.83
+     - 33.08
    * - 125 kHz
      - clear
-     - 33.40
-     - 30.01
-     - 36.82
-     - 33.13
+     - 33.39
+     - 31.68
+     - 35.08
+     - 31.35
    * - 200 kHz
      - quiet run subtracted
-     - 29.80
-     - 26.67
-     - 33.14
-     - 29.63
+     - 29.79
+     - 28.25
+     - 31.39
+     - 27.91
    * - 250 kHz
      - clear
      - 28.20
-     - 25.29
-     - 31.43
-     - 28.12
+     - 26.80
+     - 29.69
+     - 26.47
    * - 500 kHz
      - quiet run subtracted
-     - 24.21
-     - 22.25
-     - 26.71
-     - 24.56
+     - 24.20
+     - 23.45
+     - 25.14
+     - 23.18
    * - 1 MHz
      - quiet run subtracted
      - 22.13
-     - 20.97
-     - 23.69
-     - 22.89
+     - 21.95
+     - 22.41
+     - 21.73
 
 .. list-table:: Pattern in the VOUT tone bin, against the tone (dB)
    :header-rows: 1
@@ -184,70 +188,70 @@ deck without the grid gave the bench's figure to 0.01 dB.
      - ff_hot
      - ff_hot_high
    * - 1 kHz
-     - -126.8
-     - -124.2
-     - -94.2
-     - -110.5
+     - -125.7
+     - -110.3
+     - -103.9
+     - -109.3
    * - 2 kHz
-     - -101.6
-     - -114.1
-     - -98.0
-     - -101.5
+     - -102.3
+     - -103.1
+     - -103.0
+     - -92.7
    * - 5 kHz
-     - -118.1
-     - -116.1
-     - -93.6
-     - -114.9
+     - -118.9
+     - -114.5
+     - -131.3
+     - -116.8
    * - 10 kHz
-     - -117.5
-     - -113.7
-     - -94.6
-     - -112.1
+     - -117.7
+     - -114.4
+     - -121.5
+     - -111.4
    * - 20 kHz
-     - -125.6
-     - -125.8
-     - -102.9
-     - -121.7
+     - -125.5
+     - -126.0
+     - -132.8
+     - -121.5
    * - 25 kHz
-     - -121.9
+     - -121.8
      - -116.9
-     - -94.3
-     - -113.4
+     - -122.7
+     - -113.2
    * - 50 kHz
-     - -141.5
-     - -149.0
-     - -147.1
-     - -142.3
+     - -149.1
+     - -155.4
+     - -151.5
+     - -143.5
    * - 100 kHz
-     - -150.1
-     - -155.5
-     - -149.8
-     - -151.0
+     - -144.7
+     - -152.2
+     - -144.1
+     - -146.0
    * - 125 kHz
-     - -145.3
      - -152.1
-     - -149.0
-     - -155.7
+     - -148.6
+     - -154.7
+     - -152.9
    * - 200 kHz
-     - -129.7
-     - -134.0
-     - -126.4
-     - -130.6
+     - -129.9
+     - -132.3
+     - -127.2
+     - -131.7
    * - 250 kHz
-     - -153.7
-     - -162.2
-     - -161.1
-     - -152.8
+     - -148.7
+     - -163.4
+     - -148.8
+     - -147.8
    * - 500 kHz
      - -49.0
-     - -64.8
-     - -51.2
-     - -49.9
+     - -61.2
+     - -47.1
+     - -50.7
    * - 1 MHz
-     - -68.2
-     - -66.4
-     - -57.5
-     - -62.3
+     - -68.1
+     - -58.4
+     - -54.8
+     - -61.1
 
 .. list-table:: Rejection at 10 kHz, sweep and model bench (dB)
    :header-rows: 1
@@ -259,26 +263,26 @@ deck without the grid gave the bench's figure to 0.01 dB.
      - 46.17
      - 46.20
    * - ss_cold
-     - 44.39
-     - 44.39
+     - 45.00
+     - 45.01
    * - ff_hot
-     - 47.54
-     - 47.59
+     - 47.00
+     - 47.03
    * - ff_hot_high
-     - 46.85
-     - 46.87
+     - 46.17
+     - 46.18
 
 Rejection stays above 40 dB up to 25 kHz at every corner. It falls under
-40 dB between 25 and 50 kHz at ss_cold and between 50 and 100 kHz at the other
-corners, as expected above a few tens of kHz. At
-100 kHz it is 31.7 dB or more. At 1 MHz it is 21.0 to 23.7 dB, under the
+40 dB between 25 and 50 kHz at ss_cold and ff_hot_high and between 50 and
+100 kHz at tt and ff_hot, as expected above a few tens of kHz. At 100 kHz it
+is 33.1 dB or more. At 1 MHz it is 21.7 to 22.4 dB, under the
 specification's stretch row of 30 dB at every corner. That row is judged on
 the model bench's small-signal figure at a steady 4 mA (psrr_1m_db), which was
 21.9 to 23.1 dB in the same runs, so it is unmet either way.
 
 Under the domain the model's rejection lies under its small-signal figure at
 a steady 4 mA from the same runs (psrr_10k_model_db and psrr_100k_model_db),
-by 1.08 to 2.43 dB at 10 kHz and by 0.66 to 4.64 dB at 100 kHz, the most at
+by 1.62 to 1.82 dB at 10 kHz and by 2.36 to 2.97 dB at 100 kHz, the most at
 ss_cold.
 
 Load steps
@@ -292,9 +296,9 @@ times of the transistor step bench. Undershoot, recovery and overshoot are
 measured by the step bench's own post script (benches/step.py). Undershoot is
 taken from the level over the 0.5 us before the rising edge, recovery is the
 time to stay within 10 mV of the level over the 0.5 us before the falling
-edge, and overshoot is taken above that loaded level. The recovery after the
-fall is the time from the falling edge to stay within 10 mV of the level over
-the last 0.5 us of the record.
+edge, and overshoot is taken above the level over the last 0.5 us of the
+record. The recovery after the fall is the time from the falling edge to stay
+within 10 mV of that last level.
 
 .. list-table:: Load steps, model
    :header-rows: 1
@@ -307,108 +311,107 @@ the last 0.5 us of the record.
      - Recovery after the fall (us)
    * - tt
      - 0.5 to 4 mA
-     - 94.3
+     - 94.4
      - 0.518
-     - 91.6
+     - 91.3
      - 0.511
    * - tt
      - 0 to 4 mA
-     - 140.0
+     - 140.1
      - 0.630
-     - 128.4
-     - 0.580
+     - 127.9
+     - 0.581
    * - tt
      - 0 to 1 mA
-     - 66.0
-     - 0.433
-     - 60.0
-     - 0.422
+     - 66.1
+     - 0.434
+     - 59.8
+     - 0.423
    * - tt
      - 2 to 4 mA
-     - 40.6
+     - 40.7
      - 0.320
-     - 40.5
+     - 40.4
      - 0.321
    * - ss_cold
      - 0.5 to 4 mA
-     - 99.2
-     - 0.659
-     - 97.1
-     - 0.652
+     - 87.2
+     - 0.609
+     - 84.8
+     - 0.606
    * - ss_cold
      - 0 to 4 mA
-     - 149.6
-     - 0.816
-     - 137.9
-     - 0.752
+     - 131.6
+     - 0.755
+     - 120.7
+     - 0.706
    * - ss_cold
      - 0 to 1 mA
-     - 71.8
-     - 0.556
-     - 64.8
-     - 0.540
+     - 63.5
+     - 0.515
+     - 57.3
+     - 0.506
    * - ss_cold
      - 2 to 4 mA
-     - 42.9
-     - 0.408
-     - 42.9
-     - 0.410
+     - 37.7
+     - 0.367
+     - 37.5
+     - 0.370
    * - ff_hot
      - 0.5 to 4 mA
-     - 89.8
-     - 0.408
-     - 86.7
-     - 0.402
+     - 105.9
+     - 0.448
+     - 101.8
+     - 0.437
    * - ff_hot
      - 0 to 4 mA
-     - 130.2
-     - 0.487
-     - 119.4
-     - 0.452
+     - 153.8
+     - 0.532
+     - 139.8
+     - 0.482
    * - ff_hot
      - 0 to 1 mA
-     - 59.7
-     - 0.335
-     - 54.9
-     - 0.329
+     - 70.2
+     - 0.369
+     - 63.8
+     - 0.357
    * - ff_hot
      - 2 to 4 mA
-     - 38.8
-     - 0.253
-     - 38.6
-     - 0.253
+     - 45.8
+     - 0.287
+     - 45.3
+     - 0.287
    * - ff_hot_high
      - 0.5 to 4 mA
-     - 93.6
-     - 0.657
-     - 90.8
-     - 0.648
+     - 110.1
+     - 0.720
+     - 106.2
+     - 0.706
    * - ff_hot_high
      - 0 to 4 mA
-     - 140.7
-     - 0.799
-     - 128.7
-     - 0.738
+     - 165.9
+     - 0.874
+     - 150.4
+     - 0.788
    * - ff_hot_high
      - 0 to 1 mA
-     - 67.8
-     - 0.563
-     - 61.7
-     - 0.546
+     - 79.6
+     - 0.617
+     - 71.6
+     - 0.589
    * - ff_hot_high
      - 2 to 4 mA
-     - 39.9
-     - 0.403
-     - 39.7
-     - 0.405
+     - 46.9
+     - 0.456
+     - 46.4
+     - 0.457
 
 The specification's step (0.5 to 4 mA) is compared below with the transistor
 step bench's rail with the domain alone. The transistor bench switches the
 load fixture's sink by a transistor, whose current edge is not the ideal edge
-of the model's deck. The model is within 3 mV of the transistors' undershoot
-at tt, 10 mV above it at ss_cold, and 18 to 20 mV under it at ff_hot and
-ff_hot_high. Its recoveries are 0.02 to 0.14 us longer. Step figures that the
-specification holds are therefore taken from transistors.
+of the model's deck. The model's undershoot lies 1.8 to 3.4 mV under the
+transistors' at every corner, and its recoveries are 0.06 to 0.09 us longer.
+Step figures that the specification holds are taken from transistors.
 
 .. list-table:: 0.5 to 4 mA, model and transistors
    :header-rows: 1
@@ -423,40 +426,40 @@ specification holds are therefore taken from transistors.
      - Recovery after the fall, model (us)
      - Recovery after the fall, transistors (us)
    * - tt
-     - 94.3
+     - 94.4
      - 96.9
      - 0.518
-     - 0.456
-     - 91.6
-     - 94.9
+     - 0.457
+     - 91.3
+     - 94.5
      - 0.511
      - 0.421
    * - ss_cold
-     - 99.2
+     - 87.2
      - 89.0
-     - 0.659
+     - 0.609
      - 0.552
-     - 97.1
-     - 87.5
-     - 0.652
+     - 84.8
+     - 87.1
+     - 0.606
      - 0.515
    * - ff_hot
-     - 89.8
+     - 105.9
      - 109.3
-     - 0.408
+     - 0.448
      - 0.379
-     - 86.7
-     - 106.6
-     - 0.402
+     - 101.8
+     - 106.2
+     - 0.437
      - 0.349
    * - ff_hot_high
-     - 93.6
+     - 110.1
      - 111.9
-     - 0.657
+     - 0.720
      - 0.633
-     - 90.8
-     - 109.3
-     - 0.648
+     - 106.2
+     - 108.9
+     - 0.706
      - 0.580
 
 Range of the step model
@@ -473,6 +476,6 @@ OTA would run into the supply while the model's would not.
 
 Note that the model's gate is an inner node whose level the fit sets with the
 follower's threshold taken as zero, so its voltage is not the core's gate
-voltage. Under 4 mA it settles at 1.19 V at ff_hot and at 1.52 V at
+voltage. Under 4 mA it settles at 1.21 V at ff_hot and at 1.55 V at
 ff_hot_high, which share process, supply and temperature, so the model cannot
 show the mirror's headroom under the gate.

@@ -33,52 +33,57 @@ The IP holds no logic, so it has no logic flow, logic bench or logic fault. The 
 
 ## Results
 
-The regulator's rows come from one whole run of `signoff run signoff/khoquietrail.toml`, the one that `.ci/run` made in a clean clone with an empty HOME, in which the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only) and the bypass array, the rail strap and the sense line are the schematic. The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key. The model rows are the model bench's, fitted in the same run from the extracted core, and their schematic column is from `signoff sim signoff/khoquietrail.toml model` at each corner on that copy. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
+The regulator's rows come from one whole run of `signoff run signoff/khoquietrail.toml`, the one that `.ci/run` made in a clean clone with an empty HOME (run S). In it the core is the netlist that Magic extracts from build/gds/core.gds (capacitance only), and the bypass array, the rail strap and the sense line are the schematic. signoff's table.md and values.csv label every row of this configuration "on the schematic", whatever netlist ran, so the netlist is taken from each run's cells.spice, which says "core, extracted by Magic". The last column is the worst corner of the same rows from one run with the core's schematic (hand-written SPICE with junction areas and no wire loads), `signoff run --only spec` on a copy of the configuration without the core's layout key (run H). The model rows are the model bench's, fitted in run S from the extracted core. Mismatch rows take 30 fixed-seed samples at each corner and supply. ff_hot_high is a corner of the project's own (ff, 1.95 V, 85 C, passives high), where the first start-up stayed on. The vout rows name their corners and do not run there.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | ff_hot_high | Schematic, worst |
 |---|---|---|---|---|---|---|---|
 | vout_high, output over load 0 to 4 mA, VDD 1.7 and 1.95 V, mismatch | dc | at most 1.025 V | 1.0019 | 1.0014 | 1.0027 | | 1.0028 |
-| vout_low, same sweep | dc | at least 0.975 V | 0.9991 | 0.9984 | 0.9999 | | 0.9982 |
-| phase_margin, worst of no load and 4 mA, no and 200 pF domain capacitance | loop | at least 50 deg | 59.5 | 62.1 | 56.7 | 59.5 | 55.4 |
+| vout_low, same sweep | dc | at least 0.975 V | 0.9988 | 0.9981 | 0.9997 | | 0.9982 |
+| phase_margin, worst of no load and 4 mA, no and 200 pF domain capacitance | loop | at least 50 deg | 59.5 | 62.1 | 56.7 | 59.6 | 55.4 |
 | psrr_10k, 4 mA | psrr | at least 40 dB | 47.8 | 46.8 | 48.6 | 48.0 | 46.8 |
 | psrr_100k, 4 mA | psrr | at least 20 dB | 37.5 | 36.1 | 38.9 | 35.5 | 36.1 |
 | undershoot, 0.5 to 4 mA in 1 ns | step | at most 180 mV | 96.9 | 89.0 | 109.3 | 111.9 | 111.8 |
 | recovery to within 10 mV | step | at most 3 us | 0.46 | 0.55 | 0.38 | 0.63 | 0.60 |
+| release_settle, to within 10 mV after the release to 0.5 mA and to no load (own row) | step | at most 3 us | 0.94 | 1.07 | 0.82 | 1.30 | 1.28 |
 | startup, from the start of a 10 us ramp | startup | at most 30 us | 8.3 | 9.7 | 6.6 | 7.2 | 9.4 |
 | bias_start, after 10 us and 1 ms ramps | bias | at most 10 us | 0 | 0 | 0 | 0 | 0 |
 | startup_off, start-up current while running, share of the unit (own row) | bias | at most 1 % | 7.3e-6 | 5.8e-6 | 5.2e-5 | 8.1e-5 | 8.1e-5 |
 | iq, no load, domain idle | iq | at most 260 uA, tt only | 230.1 | | | | 230.1 |
-| main_rejection_10k, domain clocked at 5 MHz | switching_10k | at least 40 dB, tt only | 46.96 | | | | 47.03 |
-| main_rail, domain clocked at 25 MHz | switching | at most 25 mV | 0.67 | 1.73 | 1.27 | 1.49 | 1.62 |
-| main_domain, pattern errors, 145 pC and 76 pC bursts | switching | 0 | 0, 0 | 6, 112 | 0, 0 | 0, 0 | 112 |
+| main_rejection_10k, domain clocked at 5 MHz | switching_10k | at least 40 dB, tt only | 46.97 | | | | 47.03 |
+| main_rail, 25 MHz bursts, domain clocked at 5 MHz | switching | at most 25 mV | 0.63 | 1.70 | 1.28 | 1.50 | 1.60 |
+| main_domain, pattern errors, 145 pC and 76 pC bursts | switching | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 | burst_rail, lowest rail under bursts (own row) | switching | at least 0.82 V | 0.849 | 0.859 | 0.830 | 0.828 | 0.828 |
 | model_agreement, model less transistors at 100 kHz, 4 mA | model | at most 3 dB | 0.25 | 0.23 | 0.34 | 0.25 | 0.22 |
-| model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 46.20 | 44.39 | 47.59 | 46.87 | 44.47 |
+| model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 46.20 | 45.01 | 47.03 | 46.18 | 45.09 |
 | model_psrr_1m, 4 mA, from the model (stretch) | model | at least 30 dB | 22.6 | 22.2 | 23.1 | 21.9 | 22.1 |
 
-main_rejection_10k took 19 min 16 s of that run, beside the other benches on eight cores, so its bench's time-out is 30 minutes. The stretch row model_psrr_1m is unmet and printed, and stays in `signoff/pending` with its three recorded attempts.
+Every row is met at every corner, and khoquietrail's sign-off ends in SIGNOFF PASS. The stretch row model_psrr_1m is unmet and printed, gates nothing, and stays in `signoff/pending` with its three recorded attempts, beside the design changes of the last review that are not built yet. main_rejection_10k took 12 min 53 s of run S, beside the other benches on eight cores, and the whole of `.ci/run` took 16 min 22 s, so the bench's time-out stays at 30 minutes.
 
-The drawn core alone is signed off by `signoff run signoff/core.toml`: zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (76 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 47.8, 46.8, 48.6 and 48.0 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts), and the mirror fault by model_rejection_10k (Model, below).
+The drawn core alone is signed off by `signoff run signoff/core.toml` (run C, within run S): zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (76 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 47.8, 46.8, 48.6 and 48.0 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts), and the mirror fault by model_rejection_10k (Model, below). tests/test_layout.py checks what LVS cannot see: every tap and n-well of the drawing reaches a port, and every well, tap, diffusion and MIM plate lies at least 2 um inside the boundary. A planted copy with the follower ring's tie removed (tests/cases/ring_untied.patch) passes DRC and LVS and fails that test.
 
-Other figures of the same run:
+Other figures of run S:
 
 | Figure | Bench | tt | ss_cold | ff_hot | ff_hot_high |
 |---|---|---|---|---|---|
 | loop gain at 100 Hz, no load | loop | 47.8 dB | 47.4 dB | 46.0 dB | 45.4 dB |
-| unity-gain frequency, no load, no domain capacitance | loop | 0.73 MHz | 0.61 MHz | 0.88 MHz | 0.57 MHz |
+| unity-gain frequency, no load, no domain capacitance | loop | 0.73 MHz | 0.61 MHz | 0.88 MHz | 0.56 MHz |
 | follower pole, no load, no and 200 pF domain capacitance | loop | 3.7, 2.0 MHz | 3.2, 1.8 MHz | 4.2, 2.4 MHz | 2.7, 1.4 MHz |
 | supply rejection at 1 MHz, 4 mA | psrr | 21.1 dB | 20.9 dB | 21.4 dB | 20.5 dB |
-| mean load of the switching bench, 145 and 76 pC | switching | 4.17, 4.18 mA | 4.14, 4.16 mA | 4.20, 4.20 mA | 4.20, 4.21 mA |
+| overshoot after the release to 0.5 mA and to no load | step | 94.5, 133.9 mV | 87.1, 125.0 mV | 106.2, 147.8 mV | 108.9, 156.4 mV |
+| undershoot of the 0 to 4 mA step | step | 145.6 mV | 135.7 mV | 161.0 mV | 172.0 mV |
+| mean load of the switching bench, 145 and 76 pC | switching | 4.17, 4.18 mA | 4.14, 4.16 mA | 4.20, 4.21 mA | 4.20, 4.21 mA |
+
+The release figures are the worst of no and 200 pF of domain capacitance.
 
 ![Supply rejection](doc/img/psrr.png) ![Loop gain](doc/img/loop.png)
 
 ![Load step](doc/img/step.png) ![Start-up](doc/img/startup.png)
 
-The plots were drawn by `make plots` from a run of `make signoff` on the same design, made before the table's run, with the same transistor figures (doc/datasheet.rst, Typical curves).
+The plots were drawn by `make plots` from run S.
 
-The switching bench runs two regulators under the same 25 MHz clock, one with bursts of 145 pC a clock edge and one with 76 pC. At ss_cold the domain miscounts under both, because the kit's cells at ss and -10 C need at least 1.02 V on a stiff rail to count at 25 MHz, while the rail is held at 1.00 V. The row stays open after three recorded attempts in the regulator (doc/failures.rst, and `signoff/pending`).
+The switching bench runs two regulators under the same bursts, one with 145 pC a burst and one with 76 pC. The sink bursts at 25 MHz, and the domain is clocked at 5 MHz with its rising edge on every fifth burst, because the kit's cells cannot count at 25 MHz at ss and -10 C on any rail within 25 mV of 1.00 V. Their pull-ups are pfet_01v8_hvt, whose threshold there (near 0.99 V) lies at the rail. Q is strobed 4 ns before the next domain edge. On a stiff rail at ss_cold the domain counts at 5 MHz from 0.925 V to 1.025 V, and at 25 MHz only at 1.025 V; at tt, ff_hot and ff_hot_high it counts at both clocks over that range (`make domain`, run DOM of the datasheet).
 
-The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.96 dB (224.3 uV of tone on the rail, and the domain counts without error), from the run of the table. On the schematic it is 47.03 dB, from the whole schematic run. A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
+The main figure, main_rejection_10k, is measured at typical only, from a 210 us transient of the whole regulator under the domain clocked at 5 MHz. On the extracted core it is 46.97 dB (224.2 uV of tone on the rail, and the domain counts without error), from run S. On the schematic it is 47.03 dB (run H). A run at tt with reltol = 1e-5 gave 47.04 dB in 7 min 57 s, and a run at reltol = 5e-6 gave 47.04 dB in 9 min 22 s (switching_10k bench, schematic with the former wire-load estimates, both with a 5 ns time step and alongside other simulations on the same machine).
 
 The follower pole with no load and 200 pF of domain capacitance falls under its 1.8 MHz budget at ss_cold and ff_hot_high. The phase margin holds there, because the unity-gain frequency falls with it.
 
@@ -103,30 +108,30 @@ The model bench (benches/model.py, decks in benches/model/, fit in model/fit.py)
 | Record | Loop | Parameters |
 |---|---|---|
 | closed-loop VOUT and VDD current at no load and 4 mA | closed | vos, ibias, vout0 |
-| current into a forced VOUT from 0.85 to 1.6 V | opened, FB held | is5, vp, theta5; ib and gb above 1.45 V, where the follower is off |
+| current into a forced VOUT from 0.85 to 1.6 V | opened, FB held | is5, vp, theta5; ib and gb above 1.45 V, net of the fitted follower current |
 | bleeder current against VDD, follower off | opened, FB held | kvb |
 | VOUT over a series source at FB, VOUT over VDD, VDD current, 10 Hz to 3 MHz, no load and 4 mA | opened at FB | gm1, go, gin, cgd5, n5, lambda5, with the follower's curve again |
 | output admittance, 3 to 30 MHz | opened, FB held | cgs5, all of the core's own capacitance on VOUT |
 | rise of VOUT after FB steps down by 0.3 V | opened | itail, scaled until the model's own rise agrees within 0.5 % |
 | admittance of the bypass array | | cr |
 
-GATE is an inner node, so the terminals give its admittances only up to one common scale. The fit takes that scale from the design's Cc (cc = 34.5 pF) and puts the follower's threshold vt5 at zero, which changes no terminal quantity. The fit is tested on a synthetic core, the model itself with known parameters run through the same decks, which it recovers within 0.4 % (cgs5 within 3 %), and on missing and garbled records (tests/test_model_fit.py).
+GATE is an inner node, so the terminals give its admittances only up to one common scale. The fit takes that scale from the design's Cc (cc = 34.5 pF) and puts the follower's threshold vt5 at zero, which changes no terminal quantity. Fitting GATE's response as well, so that both scales are measured, is not built yet (`signoff/pending`, model-scale). The fit is tested on a synthetic core, the model itself with known parameters run through the same decks at -10, 27 and 85 C, which it recovers within 0.4 % (cgs5 within 3 %) at each, and on missing and garbled records and missing temperatures (tests/test_model_fit.py).
 
-The bench then runs the regulator as transistors and as the model, with VDD through 0.5 Ohm, VREF through 10 kOhm and an ideal 4 mA load, and prints the supply rejection of both from 1 kHz to 10 MHz (psrr_compare.txt in its run folder, dashed in the rejection plot). For model_rejection_10k it records the current that the clocked domain and the load sink draw from a stiff 1.0 V rail over one 2 us pattern period at 5 MHz, in a transistor run at that corner, and repeats it under the model with a 50 mV, 10 kHz tone on VDD for 210 us. The figures below are from the whole run of the results table.
+The bench then runs the regulator as transistors and as the model, with VDD through 0.5 Ohm, VREF through 10 kOhm and an ideal 4 mA load, and prints the supply rejection of both from 1 kHz to 10 MHz (psrr_compare.txt in its run folder, dashed in the rejection plot). For model_rejection_10k it records the current that the clocked domain and the load sink draw from a stiff 1.0 V rail over one 2 us pattern period at 5 MHz, in a transistor run at that corner, and repeats it under the model with a 50 mV, 10 kHz tone on VDD for 210 us. Every deck that the bench writes runs at the corner's temperature, the model's own decks included, and a run whose log shows an analysis at another temperature fails. The figures below are from run S.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_high |
 |---|---|---|---|---|
-| gm1, itail | 206.8 uS, 23.2 uA | 191.3 uS, 18.9 uA | 222.3 uS, 29.7 uA | 181.0 uS, 22.7 uA |
-| gin, go | 748, -68 nS | 773, -160 nS | 731, 96 nS | 614, -64 nS |
-| n5, ib, cr | 1.17, 185 uA, 202 pF | 1.31, 152 uA, 226 pF | 1.05, 233 uA, 179 pF | 1.33, 173 uA, 226 pF |
-| supply rejection at 10 kHz, transistors and model | 47.79, 47.80 dB | 46.77, 46.82 dB | 48.64, 48.62 dB | 47.97, 47.93 dB |
-| supply rejection at 100 kHz, transistors and model | 37.54, 37.79 dB | 36.13, 36.36 dB | 38.85, 39.19 dB | 35.50, 35.74 dB |
+| gm1, itail | 206.5 uS, 23.1 uA | 191.1 uS, 18.6 uA | 221.2 uS, 29.9 uA | 180.1 uS, 22.8 uA |
+| gin, go | 746, -66 nS | 772, -158 nS | 727, 100 nS | 610, -61 nS |
+| n5, ib, cr | 1.17, 185 uA, 202 pF | 1.31, 152 uA, 226 pF | 1.04, 233 uA, 179 pF | 1.32, 173 uA, 226 pF |
+| supply rejection at 10 kHz, transistors and model | 47.79, 47.80 dB | 46.77, 46.82 dB | 48.64, 48.62 dB | 47.97, 47.94 dB |
+| supply rejection at 100 kHz, transistors and model | 37.54, 37.79 dB | 36.13, 36.36 dB | 38.85, 39.19 dB | 35.50, 35.75 dB |
 | supply rejection at 1 MHz, transistors and model | 21.09, 22.57 dB | 20.93, 22.22 dB | 21.38, 23.06 dB | 20.44, 21.89 dB |
-| rejection at 10 kHz under the clocked domain, model | 46.20 dB | 44.39 dB | 47.59 dB | 46.87 dB |
+| rejection at 10 kHz under the clocked domain, model | 46.20 dB | 45.01 dB | 47.03 dB | 46.18 dB |
 
-The fit puts nearly all of the gate's conductance on gin (go within 0.16 uS of zero, and negative where gds1 injects a little more than gds2 loads), as the design review's finding R2 expects of a mirror whose diode follows VDD. At tt the model's rejection under the domain, 46.20 dB, lies 0.76 dB under the transistors' main_rejection_10k of 46.96 dB, as the clocked load lowers both below their small-signal 47.8 dB.
+The fit puts nearly all of the gate's conductance on gin (go within 0.16 uS of zero, and negative where gds1 injects a little more than gds2 loads), as the design review's finding R2 expects of a mirror whose diode follows VDD. At tt the model's rejection under the domain, 46.20 dB, lies 0.77 dB under the transistors' main_rejection_10k of 46.97 dB, as the clocked load lowers both below their small-signal 47.8 dB.
 
-The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. The sign-off rebuilds and extracts that core and reruns the model bench: gin rises to 9.9 to 17.1 uS and model_rejection_10k falls to 22.19, 20.51, 24.28 and 23.74 dB at tt, ss_cold, ff_hot and ff_hot_high, so the fault is caught at every corner.
+The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. The sign-off rebuilds and extracts that core and reruns the model bench: gin rises to 9.9 to 17.0 uS and model_rejection_10k falls to 22.18, 20.64, 23.87 and 23.21 dB at tt, ss_cold, ff_hot and ff_hot_high (run S), so the fault is caught at every corner.
 
 The model's long records, rejection under the clocked domain from 1 kHz to 1 MHz and load steps of several sizes at every corner, are `make sweeps` (doc/sweeps.rst).
 
@@ -134,7 +139,9 @@ The model's long records, rejection under the clocked domain from 1 kHz to 1 MHz
 
 ![Core layout](doc/img/core_layout.png)
 
-layout/core.py draws the core with gdstk from the kit's layers, as rows of fingers and straight straps. The core is 300.5 um by 170 um, 51,089 um² (0.051 mm², from signoff's area figure). Cc is a 4 by 5 array of 30 um MIM units on the left, 19 on GATE and one dummy on VSS. The OTA's input pair is common-centroid (ABBA over BAAB) with dummies at both ends, the mirror is interdigitated, the VBN sinks (tail, bleeder and the generator's diode) share one row with dummies, and the beta multiplier's resistor has a dummy stripe on each side. The native pass device is ten fingers of 50 um in its own substrate ring. VDD, VSS, VREF, FB and VOUT are pins on met3 at the top edge, VDD and VOUT 4 um wide. GATE and VBN carry text labels in the top cell, so benches can probe them on the extracted netlist. `make layout` writes build/gds/core.gds, and `make plots` draws the picture.
+layout/core.py draws the core with gdstk from the kit's layers, as rows of fingers and straight straps. The core is 304.1 um by 174 um inside its boundary (235/4), 52,918 um² (0.053 mm², from signoff's area figure), and every well, tap, diffusion and MIM plate lies at least 2 um inside the boundary, so cells can abut it. Cc is a 4 by 5 array of 30 um MIM units on the left, 19 on GATE and one dummy on VSS. The OTA's input pair is common-centroid (ABBA over BAAB) with dummies at both ends, and the mirror is interdigitated. The VBN sinks share one diffusion of 23 fingers, in which the generator's diode is an inner finger beside the tail and the bleeder, so that it has the sinks' own neighbours. The beta multiplier's resistor has a dummy stripe on each side. The native pass device is ten fingers of 50 um in its own substrate ring, which a VSS bus ties to the VSS track. VDD, VSS, VREF, FB and VOUT are pins on met3 at the top edge. VOUT's pin (14.9 um) and track lie over the follower's sources, with vias along each source strip, and VDD's track is doubled on met3 and met4. GATE and VBN carry text labels in the top cell, so benches can probe them on the extracted netlist. The core uses li and met1 to met4, so only met5 may cross it, and then only as a quiet supply or ground over Cc's GATE plates.
+
+`make resistance` computes the power path from the drawing (layout/resistance.py, a mesh of the net's metal with the kit's sheet, via and contact resistances): 0.747 Ohm from the VDD pin to the follower's drains and 0.160 Ohm from the VOUT pin to its sources. The extracted netlist holds capacitance only, so neither is simulated. `make layout` writes build/gds/core.gds, and `make plots` draws the picture.
 
 ## Crossings
 
@@ -147,14 +154,14 @@ Each block's shortest bench was run once, outside CI, at the crossings of proces
 | VDD | supply | 1.7 to 1.95 V | -10 to 85 C |
 | VSS | ground | 0 V | substrate |
 | VREF | input | 1.00 V | from the chip's reference, quiet, through up to 10 kOhm |
-| VOUT | output | 1.00 V | 0 to 4 mA mean external load, plus the domain's own current |
+| VOUT | output | 1.00 V | 0 to 4 mA mean out of VOUT, the domain's own current included |
 
 The load on the rail must also keep to the limits below, under which the rail's rows hold at every corner.
 
 | Load limit | Value | Bench |
 |---|---|---|
-| Domain capacitance on VOUT | at most 200 pF | loop, step and startup run with none and with 200 pF of cap_mim_m3_1 |
-| Charge drawn in one clock edge's burst above the mean, at 25 MHz | at most 76 pC | switching (2.25 mA steady and 3.5 mA while the clock is high); the domain's own count at ss_cold stays open |
+| Domain capacitance on VOUT | at most 200 pF | loop, step and startup run with none and with 200 pF of cap_mim_m3_1; a real 4 mA domain carries more, and widening this range is not built yet (`signoff/pending`, domain-capacitance) |
+| Charge drawn in one burst above the mean, bursts at 25 MHz | at most 76 pC | switching (2.25 mA steady and 3.5 mA while the sink's clock is high), with the domain clocked at 5 MHz |
 
 ## Use
 
@@ -172,17 +179,17 @@ Run the tests that CI runs (the project's unit tests, then `signoff run` on sign
 make test
 ```
 
-Both commands install the Python packages of `requirements.txt`, build the gm/ID tables into `build/gmid`, draw the core into `build/gds/core.gds` and compile the model into `build/model` first. Other targets are `make layout` (the core's GDS alone), `make model` (the compiled model alone), `make signoff` (the sign-off runs alone), and, after a whole sign-off run, `make sweeps` (the model's long records at every corner, into `build/sweeps`) and `make plots` (the datasheet plots from that run and the layout picture, into `doc/img`).
+Both commands install the Python packages of `requirements.txt`, build the gm/ID tables into `build/gmid`, draw the core into `build/gds/core.gds` and compile the model into `build/model` first. Other targets are `make layout` (the core's GDS alone), `make model` (the compiled model alone), `make signoff` (the sign-off runs alone), `make domain` (the load domain alone on a stiff rail at 5 and 25 MHz, at each corner), `make resistance` (the power path's resistance from the drawing), and, after a whole sign-off run, `make sweeps` (the model's long records at every corner, into `build/sweeps`) and `make plots` (the datasheet plots from that run and the layout picture, into `doc/img`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | the IP's subcircuits, one block a file |
-| benches/ | ngspice testbenches, their post-processing scripts, the load fixture (clocked domain, current sink, largest domain capacitance) and the model bench's decks in benches/model/ |
-| measure/ | measurements used by the benches: phase margin, settling, tone, pattern, live operating point |
+| benches/ | ngspice testbenches, their post-processing scripts, the load fixture (clocked domain, current sink, largest domain capacitance) and the model bench's decks in benches/model/; the domain, noise and short benches serve the datasheet and no row |
+| measure/ | measurements used by the benches: phase margin, settling, tone, pattern, live operating point, noise |
 | design/ | gm/ID table sweep and lookup, generator of the bypass array |
-| layout/ | the core's gdstk script and its picture |
+| layout/ | the core's gdstk script, the drawing's reader and connectivity, the power path's resistance, and the picture |
 | model/ | the Verilog-A model, its fit from the core, the model bench's runs and the sweeps |
 | signoff/ | sign-off configurations of the regulator (kind models) and the drawn core (kind analog), locked limits and open items |
 | tests/ | unit tests, with inputs in tests/cases/, and the planted faults in tests/faults/ |
