@@ -254,7 +254,9 @@ bench or sign-off row that covers it in the project. Rows are those of ``signoff
        copies 7 to 13 % high. No extracted netlist carries it.
      - medium
      - The diode is an inner finger of the shared sink row, with the same
-       neighbours as the sinks.
+       neighbours as the sinks. The kit's ngspice models moved a unit sink's
+       current by less than 1e-5 with sa and sb set, so no run here
+       measures the stress, and the fix rests on the drawing.
      - the layout; row iq
    * - E12
      - The core's own metal between the VOUT pin and the follower (0.92 Ohm)

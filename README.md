@@ -57,7 +57,7 @@ The regulator's rows come from one whole run of `signoff run signoff/khoquietrai
 | model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 46.20 | 45.01 | 47.03 | 46.18 | 45.09 |
 | model_psrr_1m, 4 mA, from the model (stretch) | model | at least 30 dB | 22.6 | 22.2 | 23.1 | 21.9 | 22.1 |
 
-Every row is met at every corner, and khoquietrail's sign-off ends in SIGNOFF PASS. The stretch row model_psrr_1m is unmet and printed, gates nothing, and stays in `signoff/pending` with its three recorded attempts, beside the design changes of the last review that are not built yet. main_rejection_10k took 12 min 53 s of run S, beside the other benches on eight cores, and the whole of `.ci/run` took 16 min 22 s, so the bench's time-out stays at 30 minutes.
+Every row is met at every corner, and khoquietrail's sign-off ends in SIGNOFF PASS. The stretch row model_psrr_1m is unmet and printed, gates nothing, and stays in `signoff/pending` with its three recorded attempts, beside the design changes of the last review that are not built yet. main_rejection_10k took 12 min 53 s of run S, beside the other benches on eight cores, and the whole of `.ci/run` took 16 min 22 s, so the bench's time-out stays at 30 minutes. The step bench runs four regulators (from 0.5 mA and from no load, each with no and 200 pF of domain capacitance) and takes about 4 minutes a corner.
 
 The drawn core alone is signed off by `signoff run signoff/core.toml` (run C, within run S): zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (76 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 47.8, 46.8, 48.6 and 48.0 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts), and the mirror fault by model_rejection_10k (Model, below). tests/test_layout.py checks what LVS cannot see: every tap and n-well of the drawing reaches a port, and every well, tap, diffusion and MIM plate lies at least 2 um inside the boundary. A planted copy with the follower ring's tie removed (tests/cases/ring_untied.patch) passes DRC and LVS and fails that test.
 
