@@ -1,17 +1,17 @@
 """The kit's layers, reading a drawn GDS and the connectivity of its nets, with KLayout."""
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
-LAYER = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "polyres": (66, 13), "boundary": (235, 4),
-}
-TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from layout.core import BOUNDARY, LAYER as DRAWN, PIN, TEXT as METAL_TEXT  # noqa: E402
+
+# the layout script's own table, with the boundary and li's labels
+LAYER = dict(DRAWN, boundary=BOUNDARY)
+TEXT = dict(li=(67, 5), **METAL_TEXT)
 STACK = ["licon", "li", "mcon", "m1", "via", "m2", "via2", "m3"]
 
 

@@ -2,21 +2,16 @@ import math
 
 import numpy as np
 
-from measure.wrdata import DataError
+from measure.wrdata import DataError, record
 
 BOLTZMANN = 1.380649e-23
 
 
 def spectrum(frequency, density, what="noise"):
     """`frequency` and `density` as float arrays, checked as one noise spectrum."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise DataError(f"{what}: frequency and density must be equal 1-d arrays of two or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise DataError(f"{what}: points that are not finite")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise DataError(f"{what}: frequency must be positive and increase")
+    frequency, density = record(frequency, density, what)
+    if frequency[0] <= 0:
+        raise DataError(f"{what}: frequency must be positive")
     if np.any(density <= 0):
         raise DataError(f"{what}: a density that is not positive")
     return frequency, density
