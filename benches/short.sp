@@ -25,6 +25,7 @@ Rgate gatesource shortgate 50
 Vshort vout shorted 0
 Rshort shorted switched 1
 * w=16000: near 0.05 ohm on, a twentieth of the short
+* l=0.15, the kit's shortest, and 10 um fingers, inside the kit's binned widths
 Xswitch switched shortgate 0 0 sky130_fd_pr__nfet_01v8 w=16000 l=0.15 nf=1600 ad=2320 as=2320 pd=16464 ps=16464
 
 .control

@@ -167,6 +167,7 @@ Operating conditions
      - 0
      - 200 pF
      - beside CR; the phase margin falls below 50 deg near 0.4 nF at ff_hot
+       (design review E6, AC runs on the extracted core)
    * - Charge drawn above the mean in one burst, bursts at 25 MHz
      - 0
      - 76 pC
@@ -996,7 +997,8 @@ the cells reach at each corner.
 
 On a 1.0 V rail the kit's cells therefore count at 25 MHz at tt, ff_hot and
 ff_hot_high and at 5 MHz at ss_cold. At ss_cold and 5 MHz their
-clock-to-output is 25 to 27 ns at 1.000 V and 81 to 89 ns at 0.925 V. A
+clock-to-output is 25 to 27 ns at 1.000 V and 81 to 89 ns at 0.925 V (the
+records of run DOM, from the clock edge to Q at half the rail). A
 domain that must run faster at slow, cold corners needs a higher rail than
 this regulator gives.
 
