@@ -30,8 +30,9 @@ echo "rail = $&rail" > live.txt
 echo "supply = $&supply" >> live.txt
 
 * rejection referred to the core's own pins
-ac dec 20 1k 10meg
+ac dec 40 1k 30meg
 let rejection = db(v(vdd)/v(vout))
+wrdata psrr.txt v(vdd) v(vout)
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_100k_db find rejection at=100k
 .endc
