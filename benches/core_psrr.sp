@@ -9,7 +9,7 @@ Rreference reference vref 10k
 Xdut vdd 0 vref vout vout core
 
 * 110 mim units of 1.82 pf
-Xcap vout 0 domaincap
+Xcap vout 0 domaincap units=110
 
 * the sink draws ten times its bench current
 Iload 0 isteady 0.4m

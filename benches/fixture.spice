@@ -48,8 +48,8 @@ Csteadyout steadyout VSS 20f
 Ctail tail VSS 40f
 .ends sink
 
-* largest domain capacitance that the regulator supports
-* units of 30 x 30 um are 1.82 pf each, so 110 units make 200 pf
-.subckt domaincap VRAIL VSS units=110
+* largest domain capacitance that the regulator supports, 1 nf
+* units of 30 x 30 um are 1.82 pf each, so 550 units make 1 nf and 110 make 200 pf
+.subckt domaincap VRAIL VSS units=550
 Xunit VRAIL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={units}
 .ends domaincap

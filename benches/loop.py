@@ -9,21 +9,26 @@ from measure import post, wrdata
 from measure.liveop import check_live, read_print
 from measure.phase import phase_margin, pole_frequency
 
-
-NAMES = ["rail_none", "rail_max", "supply_none", "supply_max"]
+# domain capacitance of each regulator in the deck, in its order
+DOMAINS = ("none", "200p", "1n", "2n")
+NAMES = [f"{kind}_{domain}" for domain in DOMAINS for kind in ("rail", "supply")]
 
 
 def main(folder):
     for load in ("0ma", "4ma"):
         live = read_print(folder / f"live_{load}.txt", NAMES)
-        freq, traces = wrdata.complex_columns(folder / f"loop_{load}.txt", 8)
-        for index, domain in enumerate(("none", "max")):
+        freq, traces = wrdata.complex_columns(folder / f"loop_{load}.txt", 4 * len(DOMAINS))
+        for index, domain in enumerate(DOMAINS):
             check_live(live[f"rail_{domain}"], live[f"supply_{domain}"], f"{load}, domain capacitance {domain}")
             injected, sensed, rail, gate = traces[4 * index: 4 * index + 4]
             loop_gain = -sensed / injected
             margin, unity = phase_margin(freq, loop_gain)
             pole = pole_frequency(freq, rail / gate)
-            print(f"pm_deg = {margin:.2f}")
+
+            # the phase_margin row takes up to 1 nf; 2 nf has a row of its own
+            name = "pm_2n_deg" if domain == "2n" else "pm_deg"
+            print(f"{name} = {margin:.2f}")
+            print(f"pm_{load}_{domain}_deg = {margin:.2f}")
             print(f"loop_gain_{load}_{domain}_db = {20 * np.log10(abs(loop_gain[0])):.2f}")
             print(f"unity_{load}_{domain}_mhz = {unity / 1e6:.4f}")
             print(f"follower_pole_{load}_{domain}_mhz = {pole / 1e6:.4f}")

@@ -1,4 +1,4 @@
-khoquietrail loop: loop gain opened at fb, no load and 4 ma, without and with the largest domain capacitance
+khoquietrail loop: loop gain opened at fb, no load and 4 ma, with no domain capacitance, 200 pf, 1 nf and 2 nf
 .include ../ip/khoquietrail.spice
 .include fixture.spice
 
@@ -27,7 +27,7 @@ Iload1 0 isteady1 0
 Vmeter1 rail1 load1 0
 Xsink1 load1 0 isteady1 iswitch step sink
 
-* the same with the largest domain capacitance on the rail
+* the same with 200 pf of domain capacitance in mim units of 1.82 pf
 Vsupply2 supply2 0 {vdd}
 Rsupply2 supply2 vdd2 0.5
 Vreference2 reference2 0 1.0
@@ -43,34 +43,89 @@ Xdomain2 rail2 0 clk q2 domain
 Iload2 0 isteady2 0
 Vmeter2 rail2 load2 0
 Xsink2 load2 0 isteady2 iswitch step sink
-Xdomaincap2 rail2 0 domaincap
+Xdomaincap2 rail2 0 domaincap units=110
+
+* the same with 1 nf of domain capacitance in mim units of 1.82 pf
+Vsupply3 supply3 0 {vdd}
+Rsupply3 supply3 vdd3 0.5
+Vreference3 reference3 0 1.0
+Rreference3 reference3 vref3 10k
+Xcore3 vdd3 0 vref3 fb3 vcore3 core
+Xbypass3 rail3 0 bypass
+Rrail3 vcore3 rail3 0.2
+Crail3 vcore3 0 0.3p
+Rsense3 rail3 sense3 5
+Csense3 sense3 0 50f
+Vinject3 fb3 sense3 dc 0 ac 1
+Xdomain3 rail3 0 clk q3 domain
+Iload3 0 isteady3 0
+Vmeter3 rail3 load3 0
+Xsink3 load3 0 isteady3 iswitch step sink
+Xdomaincap3 rail3 0 domaincap units=550
+
+* the same with 2 nf of domain capacitance in mim units of 1.82 pf
+Vsupply4 supply4 0 {vdd}
+Rsupply4 supply4 vdd4 0.5
+Vreference4 reference4 0 1.0
+Rreference4 reference4 vref4 10k
+Xcore4 vdd4 0 vref4 fb4 vcore4 core
+Xbypass4 rail4 0 bypass
+Rrail4 vcore4 rail4 0.2
+Crail4 vcore4 0 0.3p
+Rsense4 rail4 sense4 5
+Csense4 sense4 0 50f
+Vinject4 fb4 sense4 dc 0 ac 1
+Xdomain4 rail4 0 clk q4 domain
+Iload4 0 isteady4 0
+Vmeter4 rail4 load4 0
+Xsink4 load4 0 isteady4 iswitch step sink
+Xdomaincap4 rail4 0 domaincap units=1100
 
 .control
+set num_threads=1
 op
 let rail1 = v(rail1)
-let rail2 = v(rail2)
 let supply1 = -i(Vsupply1) - i(Vmeter1)
+let rail2 = v(rail2)
 let supply2 = -i(Vsupply2) - i(Vmeter2)
+let rail3 = v(rail3)
+let supply3 = -i(Vsupply3) - i(Vmeter3)
+let rail4 = v(rail4)
+let supply4 = -i(Vsupply4) - i(Vmeter4)
 echo "rail_none = $&rail1" > live_0ma.txt
-echo "rail_max = $&rail2" >> live_0ma.txt
 echo "supply_none = $&supply1" >> live_0ma.txt
-echo "supply_max = $&supply2" >> live_0ma.txt
+echo "rail_200p = $&rail2" >> live_0ma.txt
+echo "supply_200p = $&supply2" >> live_0ma.txt
+echo "rail_1n = $&rail3" >> live_0ma.txt
+echo "supply_1n = $&supply3" >> live_0ma.txt
+echo "rail_2n = $&rail4" >> live_0ma.txt
+echo "supply_2n = $&supply4" >> live_0ma.txt
 ac dec 40 100 300meg
-wrdata loop_0ma.txt v(fb1) v(sense1) v(rail1) v(xcore1.gate) v(fb2) v(sense2) v(rail2) v(xcore2.gate)
+wrdata loop_0ma.txt v(fb1) v(sense1) v(rail1) v(xcore1.gate) v(fb2) v(sense2) v(rail2) v(xcore2.gate) v(fb3) v(sense3) v(rail3) v(xcore3.gate) v(fb4) v(sense4) v(rail4) v(xcore4.gate)
 
 * the sinks draw ten times their bench currents
 alter Iload1 dc=0.4m
 alter Iload2 dc=0.4m
+alter Iload3 dc=0.4m
+alter Iload4 dc=0.4m
 op
 let rail1 = v(rail1)
-let rail2 = v(rail2)
 let supply1 = -i(Vsupply1) - i(Vmeter1)
+let rail2 = v(rail2)
 let supply2 = -i(Vsupply2) - i(Vmeter2)
+let rail3 = v(rail3)
+let supply3 = -i(Vsupply3) - i(Vmeter3)
+let rail4 = v(rail4)
+let supply4 = -i(Vsupply4) - i(Vmeter4)
 echo "rail_none = $&rail1" > live_4ma.txt
-echo "rail_max = $&rail2" >> live_4ma.txt
 echo "supply_none = $&supply1" >> live_4ma.txt
-echo "supply_max = $&supply2" >> live_4ma.txt
+echo "rail_200p = $&rail2" >> live_4ma.txt
+echo "supply_200p = $&supply2" >> live_4ma.txt
+echo "rail_1n = $&rail3" >> live_4ma.txt
+echo "supply_1n = $&supply3" >> live_4ma.txt
+echo "rail_2n = $&rail4" >> live_4ma.txt
+echo "supply_2n = $&supply4" >> live_4ma.txt
 ac dec 40 100 300meg
-wrdata loop_4ma.txt v(fb1) v(sense1) v(rail1) v(xcore1.gate) v(fb2) v(sense2) v(rail2) v(xcore2.gate)
+wrdata loop_4ma.txt v(fb1) v(sense1) v(rail1) v(xcore1.gate) v(fb2) v(sense2) v(rail2) v(xcore2.gate) v(fb3) v(sense3) v(rail3) v(xcore3.gate) v(fb4) v(sense4) v(rail4) v(xcore4.gate)
 .endc
 .end

@@ -15,6 +15,11 @@ STEP_HIGH = 1.8
 BAND = 0.01
 LEVEL_WINDOW = 0.5e-6
 
+# rails of the deck, in the order of step.dat
+LABELS = ("from 0.5 mA, domain alone", "from 0.5 mA, 200 pF of domain capacitance",
+          "from 0.5 mA, 1 nF of domain capacitance", "from no load, domain alone",
+          "from no load, 200 pF of domain capacitance", "from no load, 1 nF of domain capacitance")
+
 
 def figures(time, step, vout):
     """Undershoot and recovery after the load edge, overshoot and settling after its release.
@@ -48,13 +53,11 @@ def figures(time, step, vout):
 
 
 def main(folder):
-    time, (step, *rails) = wrdata.read(folder / "step.dat", 5)
-    labels = ("from 0.5 mA, domain alone", "from 0.5 mA, with domain capacitance",
-              "from no load, domain alone", "from no load, with domain capacitance")
-    for index, (label, rail) in enumerate(zip(labels, rails)):
+    time, (step, *rails) = wrdata.read(folder / "step.dat", 1 + len(LABELS))
+    for index, (label, rail) in enumerate(zip(LABELS, rails)):
         undershoot, recovery, overshoot, settling = figures(time, step, rail)
         # the specification's step is the one from 0.5 mA, so the step from no load has names of its own
-        suffix = "" if index < 2 else "_noload"
+        suffix = "" if index < 3 else "_noload"
         print(f"rail {label}")
         print(f"undershoot{suffix}_mv = {undershoot * 1e3:.2f}")
         print(f"recovery{suffix}_us = {recovery * 1e6:.3f}")

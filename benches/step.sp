@@ -1,4 +1,4 @@
-khoquietrail load step, 0.5 to 4 mA and 0 to 4 mA and back, without and with the domain capacitance
+khoquietrail load step, 0.5 to 4 mA and 0 to 4 mA and back, with no domain capacitance, 200 pf and 1 nf
 
 .include ../ip/khoquietrail.spice
 .include fixture.spice
@@ -26,7 +26,7 @@ Xsink vout 0 isteady iswitch step sink
 Isteady 0 isteady {steady}
 Iswitch 0 iswitch {added}
 
-* rail with the domain capacitance
+* rail with 200 pf of domain capacitance
 Rsupplycap supply vddcap 0.5
 Rrefcap reference vrefcap 10k
 Xdutcap vddcap 0 vrefcap voutcap khoquietrail
@@ -34,7 +34,17 @@ Xdomaincap voutcap 0 clock qcap domain
 Xsinkcap voutcap 0 isteadycap iswitchcap step sink
 Isteadycap 0 isteadycap {steady}
 Iswitchcap 0 iswitchcap {added}
-Xcap voutcap 0 domaincap
+Xcap voutcap 0 domaincap units=110
+
+* rail with the largest domain capacitance
+Rsupplylarge supply vddlarge 0.5
+Rreflarge reference vreflarge 10k
+Xdutlarge vddlarge 0 vreflarge voutlarge khoquietrail
+Xdomainlarge voutlarge 0 clock qlarge domain
+Xsinklarge voutlarge 0 isteadylarge iswitchlarge step sink
+Isteadylarge 0 isteadylarge {steady}
+Iswitchlarge 0 iswitchlarge {added}
+Xcaplarge voutlarge 0 domaincap
 
 * the same load from no load, so its release leaves only the bleeder
 Rsupplyidle supply vddidle 0.5
@@ -52,15 +62,24 @@ Xdomainidlecap voutidlecap 0 clock qidlecap domain
 Xsinkidlecap voutidlecap 0 isteadyidlecap iswitchidlecap step sink
 Isteadyidlecap 0 isteadyidlecap 0
 Iswitchidlecap 0 iswitchidlecap {steady + added}
-Xcapidle voutidlecap 0 domaincap
+Xcapidle voutidlecap 0 domaincap units=110
+
+Rsupplyidlelarge supply vddidlelarge 0.5
+Rrefidlelarge reference vrefidlelarge 10k
+Xdutidlelarge vddidlelarge 0 vrefidlelarge voutidlelarge khoquietrail
+Xdomainidlelarge voutidlelarge 0 clock qidlelarge domain
+Xsinkidlelarge voutidlelarge 0 isteadyidlelarge iswitchidlelarge step sink
+Isteadyidlelarge 0 isteadyidlelarge 0
+Iswitchidlelarge 0 iswitchidlelarge {steady + added}
+Xcapidlelarge voutidlelarge 0 domaincap
 
 .control
 * ten digits keep close time steps apart in the written record
 set numdgt=10
 set num_threads=1
-save v(step) v(vout) v(voutcap) v(voutidle) v(voutidlecap)
+save v(step) v(vout) v(voutcap) v(voutlarge) v(voutidle) v(voutidlecap) v(voutidlelarge)
 tran 1n 22u
-wrdata step.dat v(step) v(vout) v(voutcap) v(voutidle) v(voutidlecap)
+wrdata step.dat v(step) v(vout) v(voutcap) v(voutlarge) v(voutidle) v(voutidlecap) v(voutidlelarge)
 .endc
 
 .end

@@ -540,3 +540,61 @@ The bleeder was fitted above 1.45 V, where the follower is off at 27 C. At
 85 C the follower still delivers tens of nA there, which moved gb by 1.6 % at
 ff_hot and by 4 % on the synthetic core. The follower's fitted current is now
 taken off before the bleeder is fitted again.
+
+Phase margin with a real domain's capacitance
+---------------------------------------------
+
+With its tail of two unit sinks and all of Cc on GATE, the first cut held 50
+degrees of phase margin only up to about 0.4 nF of domain capacitance with no
+load at ff_hot. With 1 nF it kept 39.6, 43.9, 35.3 and 40.9 degrees at tt,
+ss_cold, ff_hot and ff_hot_high, and with 2 nF 30.2, 33.9, 26.5 and 31.4
+degrees, because the follower pole gm5 / (CR + Cdomain) falls to the
+unity-gain frequency. The attempts below were scratch loop and rejection runs
+on the schematic at the four corners, with an ideal resistor for Rz.
+
+Halving the tail to one unit sink halves gm1 and the unity-gain frequency. It
+keeps the OTA's gain, since the pair stays in weak inversion, and costs about
+1.2 dB at 10 kHz. It was not enough alone: 47.3 degrees with 1 nF and 36.6
+degrees with 2 nF at ff_hot.
+
+A 4 kOhm resistor in series with the whole of Cc, with the tail unchanged,
+gave 48.3 to 55.2 degrees with 2 nF, but the lowest rejection from 1 to 30 MHz
+fell from 19.6 to 14.7 dB near 30 MHz. Above the zero GATE is held only by the
+resistor, so the follower's Cgd lets the gate follow VDD.
+
+The kept design splits Cc. Eight units stay on GATE and hold it against Cgd at
+high frequency, and eleven units sit behind Rz (11.7 kOhm of res_high_po),
+which puts the zero near 0.7 MHz. The tail is one unit sink, and the bleeder
+gained two unit sinks, so iq rose from 230.1 to 242.3 uA at tt. More resistance
+or fewer units on GATE buys margin with 2 nF at the cost of the rejection from
+1 to 30 MHz (16 kOhm gave 53.4 degrees at ff_hot and 19.19 dB), so the split
+was chosen where both keep some room. On the extracted core the margin with 2
+nF is 54.0 degrees at ff_hot and the lowest rejection from 1 to 30 MHz is
+19.54 dB there (loop and psrr benches at each corner).
+
+Release with 2 nF of domain capacitance
+---------------------------------------
+
+With 2 nF on the rail, the release from 4 mA to no load lifts the rail by
+about 100 mV, and the bleeder alone brings it back, which takes about 2 us.
+All that time the OTA sinks its whole tail current from GATE, so the gate
+falls far below its no-load level (to 0.59 V at ff_hot_high). When the rail
+comes back the gate must slew up again while the bleeder pulls the rail 30 mV
+under its final value. The rail then settles within 10 mV in 3.58 us at
+ff_hot_high and 3.07 us at ss_cold, against the release_settle row's 3 us
+(2.11 us at ff_hot). On the extracted core the step bench gave 3.10 us at
+ss_cold and 2.15 us at ff_hot with 2 nF. Three changes were run on the schematic with one
+regulator after the release, with 2 nF:
+
+* a nineteenth bleeder sink (iq near 254 uA at tt): 3.42 us at ff_hot_high;
+* a tail of 1.5 units: 3.11 us at ff_hot_high, but its unity-gain frequency
+  rises to 0.87 MHz at tt and the margin with 2 nF falls to 45.9 degrees at
+  ff_hot;
+* a tail of 1.5 units and nineteen bleeder sinks: 2.97 us at ff_hot_high,
+  with the margin lost as above and iq near 260 uA.
+
+Each either misses 3 us or gives up the margin. The rail's settling after the
+release holds up to 1 nF (2.18 us at ff_hot_high with 1 nF, 2.97 us with 1.5
+nF), so the supported domain capacitance is 0 to 1 nF. The margin is held to
+50 degrees with 2 nF by a row of its own, and the step and start-up benches
+run with 1 nF as the largest domain capacitance.

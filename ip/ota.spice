@@ -2,7 +2,7 @@
 
 * input pair, four fingers a side for a common-centroid layout
 * l=8: intrinsic gain near 350, the largest share of the ota's gain
-* w=100 a side: gm/id near 20 at 10 ua, so gm1 near 0.2 ms sets the ugb with cc
+* w=100 a side: weak inversion at 5.7 ua a side, so gm1 near 0.1 ms sets the ugb with cc
 XM1A MIR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM1B MIR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM1C MIR INP TAIL VSS sky130_fd_pr__nfet_01v8 W=25 L=8 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -19,8 +19,8 @@ XM3B MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=
 XM4A OUT MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM4B OUT MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* tail, two unit sinks on vbn, near 23 ua at tt
+* tail, one unit sink on vbn, near 11.5 ua at tt
+* one unit halves gm1 and with it the unity-gain frequency, below the follower pole with 2 nf of domain
 * w=8: saturation voltage near 0.17 v under a tail node of 0.29 v at ss_cold
 XM6A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM6B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends ota

@@ -10,15 +10,17 @@ import gdstk
 PAIR_W, PAIR_L = 25, 8
 MIRROR_W, MIRROR_L = 20, 8
 SINK_W, SINK_L = 8, 2
-TAIL_FINGERS = 2
-BLEEDER_FINGERS = 16
+TAIL_FINGERS = 1
+BLEEDER_FINGERS = 18
 SINK_DUMMIES = 2
 PASS_W, PASS_L, PASS_FINGERS = 50, 0.5, 10
 CC_SIDE, CC_PITCH, CC_COLUMNS, CC_ROWS, CC_UNITS = 30, 34, 4, 5, 19
+CC_GATE_UNITS = 8
 BIAS_MIRROR_W, BIAS_MIRROR_L = 24, 8
 BIAS_P_W, BIAS_P_L, BIAS_P_FINGERS = 10, 2, 6
 BIAS_RATIO = 8
 RES_W, RES_L, RES_STRIPES = 1.41, 11.5, 3
+RZ_STRIPES = 4
 
 # start-up: name, type, w, l, drain, gate, source
 STARTUP = [
@@ -399,14 +401,25 @@ def vbn_sinks(exit_side):
     b.add_row(0, mirror_row, [edge, (BIAS_MIRROR_W, BIAS_MIRROR_L, ["pgate", "VBN", "VSS"]), edge], "n")
     y = b.bus_zone(mirror_row + BIAS_MIRROR_W + 0.9, ["VBN", "VBN", "VSS"])
 
-    # one diffusion: dummies, bleeder, tail, the generator's diode, dummies
-    # the diode has no twin to share its drain strip, so the fingers beyond it are dummies shorted
-    # to vbn, which lvs drops; every real finger then has a finger on each side
+    # one diffusion: dummies, tail, bleeder, the generator's diode, dummies
+    # the tail and the diode have no twin to share a drain strip, so each ends the run of real fingers, and
+    # the fingers beyond them are dummies shorted to their drains, which lvs drops; every real finger
+    # then has a finger on each side, and the tail and the diode keep off the diffusion's ends
+    if BLEEDER_FINGERS % 2 or TAIL_FINGERS != 1:
+        raise ValueError("the sink row is drawn for one tail finger and the bleeder's fingers in pairs")
     sink_row = y + 0.5 + SINK_W
-    drains = ["VOUT"] * BLEEDER_FINGERS + ["TAIL"] * TAIL_FINGERS
-    nets = ["VSS"] + ["VSS", "VSS"] * SINK_DUMMIES
-    nets += fingers("VSS", drains, "VBN")[1:] + ["VBN", "VBN"] + ["VBN", "VBN"] * SINK_DUMMIES
+    nets = ["TAIL"] + ["TAIL", "TAIL"] * SINK_DUMMIES + ["VBN"]
+    nets += fingers("VSS", ["VOUT"] * BLEEDER_FINGERS, "VBN") + ["VBN", "VBN"] + ["VBN", "VBN"] * SINK_DUMMIES
     b.add_row(0, sink_row, [(SINK_W, SINK_L, nets)], "n", up=False)
+
+    # the tail's dummies tie their gates to their own strips under the row, as no tail bus runs below it
+    gates = [t for t in b.terminals if t.net == "TAIL" and t.sign < 0]
+    strips = sorted((t for t in b.terminals if t.net == "TAIL" and t.sign > 0), key=lambda t: t.x0)
+    b.terminals = [t for t in b.terminals if t not in gates]
+    band = gates[0].near
+    b.canvas.box("m1", strips[0].x0, band, max(t.x1 for t in gates), band + 0.23)
+    for strip in strips[:SINK_DUMMIES]:
+        b.canvas.box("m1", strip.x0, band, strip.x1, sink_row - SINK_W + 0.3)
     top = b.bus_zone(sink_row + 0.4, ["VBN", "TAIL", "VOUT", "VSS"])
     return b.finish(-1.0, top + 0.1)
 
@@ -417,13 +430,17 @@ def cc_array():
     width = CC_COLUMNS * CC_PITCH - gap
     height = CC_ROWS * CC_PITCH - gap
     units = [(i, j) for j in range(CC_ROWS) for i in range(CC_COLUMNS)]
-    if len(units) - 1 != CC_UNITS:
-        raise ValueError("the cc array holds its units and one dummy")
+    if len(units) - 1 != CC_UNITS or CC_GATE_UNITS % CC_COLUMNS:
+        raise ValueError("the cc array holds its units and one dummy, and gate's units fill whole rows")
 
     # one bottom plate under every unit, a met4 spine for the top plates on the right
+    # split in two: the rows above on gate, the rows below, beside rz, on cz
     c.box("m3", -2, -2, width + 6, height + 2)
     spine = (width + 0.5, width + 2.5)
-    c.box("m4", spine[0], 10, spine[1], height - 10)
+    split = CC_ROWS - CC_GATE_UNITS // CC_COLUMNS
+    spans = {"CZ": (10, (split - 1) * CC_PITCH + 20), "GATE": (split * CC_PITCH + 10, height - 10)}
+    for low, high in spans.values():
+        c.box("m4", spine[0], low, spine[1], high)
     for i, j in units:
         x, y = i * CC_PITCH, j * CC_PITCH
         c.box("capm", x, y, x + CC_SIDE, y + CC_SIDE)
@@ -434,8 +451,7 @@ def cc_array():
             c.cuts("via3", x - 1.8, y + 10, x - 0.6, y + 20, 0.1)
         else:
             c.box("m4", x + CC_SIDE - 1, y + 10, min(x + CC_PITCH + 1, spine[1]), y + 20)
-    c.box("m4", spine[0], 10, spine[1], 20)
-    return c, spine, (width + 3.0, width + 6.0)
+    return c, spine, spans, (width + 3.0, width + 6.0)
 
 
 def bias_pmos(exit_side):
@@ -519,6 +535,48 @@ def bias_resistor(exit_side):
     return b.finish(-1.0, top + 0.1)
 
 
+def zero_resistor(exit_side):
+    """Rz over the substrate in a ring on VSS: four stripes in series, cz's head lifted to met4 for the cc array."""
+    b = Block("zero_resistor", "p", exit_side)
+    c = b.canvas
+    pitch = RES_W + 1.6
+    count = RZ_STRIPES + 2
+    if RZ_STRIPES % 2:
+        raise ValueError("rz is drawn with both ends at the top")
+    # cz on the left, nearest the cc array; the series order is the schematic's
+    nets = ["CZ"] + [f"CZ{i}" for i in range(RZ_STRIPES - 1, 0, -1)] + ["GATE"]
+    y = b.bus_zone(0, ["VSS"])
+    body = y + 2.08 + 0.4
+    heads = [stripe(c, i * pitch, body) for i in range(count)]
+    ends = {}
+    for k in range(RZ_STRIPES):
+        upper, lower = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
+        ends.setdefault(("top", upper), []).append(k + 1)
+        ends.setdefault(("bottom", lower), []).append(k + 1)
+    for (side, net), members in ends.items():
+        index = 1 if side == "top" else 0
+        first, last = heads[members[0]][index], heads[members[-1]][index]
+        c.box("m1", first[0], first[1], last[2], last[3])
+
+    # the outer stripes are dummies shorted to the ring, so lvs drops them
+    width = count * pitch - 1.6
+    b.x_span = [0, width]
+    for i, reach in ((0, -SIDE - RING / 2), (count - 1, width + SIDE + RING / 2)):
+        low, high = heads[i]
+        c.box("m1", min(reach, low[0]), low[1], max(reach, high[2]), high[3])
+
+    gate = heads[ends[("top", "GATE")][0]][1]
+    b.terminals.append(Terminal("GATE", gate[0], gate[2], gate[3], 1))
+    b.cz = heads[ends[("top", "CZ")][0]][1]
+    c.stack(*b.cz, "m1", "m4")
+
+    c.box("rpm", -0.2, body - 2.28, width + 0.2, body + RES_L + 2.28)
+    c.box("psdm", -0.11, body - 2.19, width + 0.11, body + RES_L + 2.19)
+    c.box("npc", -0.095, body - 2.175, width + 0.095, body + RES_L + 2.175)
+    top = b.bus_zone(body + RES_L + 2.08 + 0.6, ["GATE"])
+    return b.finish(-1.0, top + 0.1)
+
+
 def startup(kind, exit_side):
     devices = [d for d in STARTUP if d[1] == kind]
     b = Block(f"startup_{kind}", "n" if kind == "p" else "p", exit_side)
@@ -535,11 +593,12 @@ def build():
     library = gdstk.Library("core")
     top = Canvas("core")
     alias = {"OUT": "GATE", "INP": "VREF", "INN": "FB"}
-    column_a = [ota_mirror("right"), ota_pair("right"), vbn_sinks("right")]
+    rz = zero_resistor("right")
+    column_a = [ota_mirror("right"), ota_pair("right"), vbn_sinks("right"), rz]
     pass_block = follower("left")
     column_b = [pass_block, bias_pmos("left"), bias_resistor("left"), startup("p", "left"),
                 startup("n", "left")]
-    cc, spine, vss_taps = cc_array()
+    cc, spine, spans, vss_taps = cc_array()
     for cell in [b.canvas.cell for b in column_a + column_b] + [cc.cell, top.cell]:
         library.add(cell)
 
@@ -605,7 +664,7 @@ def build():
                 if x1 + 0.3 > u0 and u1 + 0.3 > x0 and y1 + 0.3 > v0 and v1 + 0.3 > y0:
                     raise ValueError(f"{net} and {other} cross in the channel near y = {y0:.1f}")
 
-    # cc bottom plate to VSS and its top plates to GATE, both on met4
+    # cc bottom plate to VSS, the upper top plates to GATE and the lower to rz's cz head, all on met4
     t0, t1 = tracks["VSS"]
     y = cc_dy + 2.0
     top.box("m4", cc_dx + vss_taps[0], y, t1, y + 6.0)
@@ -613,10 +672,15 @@ def build():
     top.cuts("via3", t0, y, t1, y + 6.0, 0.09)
     ends["VSS"].append((y, y + 6.0))
     t0, t1 = tracks["GATE"]
-    y = cc_dy + 10.0
+    y = cc_dy + spans["GATE"][1] - 10.0
     top.box("m4", cc_dx + spine[0], y, t1, y + 10.0)
     top.cuts("via3", t0, y, t1, y + 10.0, 0.09)
     ends["GATE"].append((y, y + 10.0))
+    x0, y0, x1, y1 = (value + rz.offset[index % 2] for index, value in enumerate(rz.cz))
+    if not cc_dy + spans["CZ"][0] <= y0 < y1 <= cc_dy + spans["CZ"][1]:
+        raise ValueError("rz's cz head lies beside no cz spine")
+    top.box("m4", cc_dx + spine[0], y0, x1, y1)
+    top.text("m4", "CZ", (cc_dx + spine[1] + x0) / 2, (y0 + y1) / 2)
 
     # tracks, the ports' up to the top edge
     edge = height + EDGE

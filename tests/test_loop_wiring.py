@@ -16,8 +16,8 @@ def _values(path, names):
 
 def test_loop_bench_wires_the_regulator_as_khoquietrail_does():
     # the loop bench opens the loop at fb, so it types out khoquietrail's own
-    # strap and sense line round its two cores; they must stay the same
+    # strap and sense line round each of its cores; they must stay the same
     product = _values(ROOT / "ip" / "khoquietrail.spice", ["RWRAIL", "CWRAIL", "RWFB", "CWFB"])
-    for copy in ("1", "2"):
+    for copy in ("1", "2", "3", "4"):
         names = [f"Rrail{copy}", f"Crail{copy}", f"Rsense{copy}", f"Csense{copy}"]
         assert _values(ROOT / "benches" / "loop.sp", names) == product
