@@ -58,7 +58,8 @@ domain:
 resistance: layout
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) layout/resistance.py build/gds/core.gds
 
-# after a whole signoff run: the model's long records at every corner, and the datasheet plots
+# after a whole signoff run: the model's long records at every corner (rejection, load steps, and margin,
+# undershoot and settling against domain capacitance), and the datasheet plots
 sweeps: model
 	$(PYTHON) model/sweeps.py --runs build/signoff/khoquietrail/spec/model --out build/sweeps
 

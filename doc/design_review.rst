@@ -206,24 +206,32 @@ bench or sign-off row that covers it in the project. Rows are those of ``signoff
      - Not built yet. A second OTA pole is to be fitted above 1 MHz.
      - listed in signoff/pending (model-mirror-pole)
    * - E6
-     - The loop holds 50 deg only up to about 0.4 nF of domain capacitance
+     - The loop held 50 deg only up to about 0.4 nF of domain capacitance
        at ff_hot, while a real 4 mA domain carries 0.3 to 1.5 nF (1 nF, no
        load: 36.5 to 44.8 deg).
      - high
-     - Not built yet. The datasheet limits the domain capacitance to the
-       200 pF that the benches run.
-     - listed in signoff/pending (domain-capacitance); the datasheet's load
-       limits
+     - Cc is split: eight units stay on GATE, and eleven sit behind Rz
+       (11.7 kOhm of res_high_po), which puts a zero near 0.7 MHz. The tail
+       is one unit sink and the bleeder eighteen. A zero in series with the
+       whole of Cc was not kept, because it let GATE follow VDD through the
+       follower's Cgd above 2 MHz. The supported domain capacitance is 0 to
+       1 nF, and the margin with 2 nF is held as well.
+     - row phase_margin with 1 nF among its cases; rows phase_margin_2n and
+       psrr_hf (the project's own); the crossings; ``make sweeps`` (margin
+       against domain capacitance to 20 nF)
    * - E7
      - Release was not judged. The release from 4 mA to no load lifts the
        rail by 125 to 148 mV, which no bench printed.
      - medium
      - The step bench also runs the 0 to 4 mA step, and prints the overshoot
        and the settling to within 10 mV after the release to 0.5 mA and to
-       no load, with no and 200 pF of domain capacitance. Release with 10 to
-       20 nF stays outside the supported load (E6).
+       no load, with no domain capacitance, 200 pF and 1 nF, the largest
+       that the datasheet supports. With 2 nF the settling after the
+       release to no load takes up to 3.6 us, which is why the supported
+       range stops at 1 nF (Design failures, Release with 2 nF of domain
+       capacitance).
      - row release_settle (the project's own, at most 3 us) at every
-       corner; tests/test_load_benches.py; the datasheet
+       corner; tests/test_load_benches.py; ``make sweeps``; the datasheet
    * - E8
      - No current limit. VOUT shorted through 1 Ohm draws 142 mA at ff_hot
        and 162 mA at ff, 1.95 V, -10 C, and the rail peaks at 1.94 V when the

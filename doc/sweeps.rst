@@ -1,14 +1,16 @@
 Model sweeps
 ============
 
-Supply rejection under the clocked domain over frequency, and the rail's
-response to load steps of several sizes, are taken from the Verilog-A
-macromodel rather than from transistors, because the low-frequency points need
-milliseconds of simulated time. The model bench fits the model at each corner
-from the extracted core, with the bypass array as its schematic, and records
-the current that the domain and the load sink draw from a stiff 1.0 V rail over
-one 2 us pattern period. Every figure on this page is from the model, except
-the column marked as transistors.
+Supply rejection under the clocked domain over frequency, the rail's response
+to load steps of several sizes, and the loop's margin, the undershoot and the
+settling after the load's release against the domain's capacitance are taken
+from the Verilog-A macromodel rather than from transistors, because the
+low-frequency points need milliseconds of simulated time and the capacitance
+sweep needs many runs at every corner. The model bench fits the model at each
+corner from the core (README, Model), and records the current that the domain
+and the load sink draw from a stiff 1.0 V rail over one 2 us pattern period.
+Every figure on this page is from the model, except the columns marked as
+transistors.
 
 Running the sweeps
 ------------------
@@ -23,13 +25,15 @@ model bench and of the transistor step bench. After a whole sign-off run,
 
 Every subfolder of the run folder is taken as a corner, and tt, ss_cold,
 ff_hot and ff_hot_high must all be present. Each must hold the model bench's
-``model.spice`` (the fitted card), ``domain.txt`` (the recorded load) and
+``model.spice`` (the fitted card), ``domain.txt`` (the recorded load),
 ``header.spice`` (the corner's header, from which the temperature is read),
-and the script stops with a message if one is missing or malformed. Every
-deck of the sweep runs at its corner's temperature, and a run whose log shows
-an analysis at another temperature fails. The step bench's ``step.dat`` holds
-four rails, and the first (0.5 to 4 mA, domain alone) is compared. The tables are
-printed and written to ``sweeps.md`` in the output folder.
+and its own runs of the model's loop gain with 1 nF (``margin_model``) and of
+its step (``step_model``), and the script stops with a message if one is
+missing or malformed. Every deck of the sweep runs at its corner's
+temperature, and a run whose log shows an analysis at another temperature
+fails. The step bench's ``step.dat`` holds one rail for each of its cases,
+and the first (0.5 to 4 mA, domain alone) is compared. The tables are printed
+and written to ``sweeps.md`` in the output folder.
 
 .. list-table::
    :header-rows: 1
@@ -48,17 +52,41 @@ printed and written to ``sweeps.md`` in the output folder.
      - decks, logs and the results table
      - build/sweeps
    * - ``--jobs``
-     - simulations at once, 1 or 2
+     - simulations at once, 1 to 8
      - 2
 
-Every ngspice run uses one thread. With two jobs the whole sweep took 5 min
-33 s, beside a sign-off run on the same machine.
+Every ngspice run uses one thread.
 
-The tables below are from model/sweeps.py, as ``make sweeps`` runs it, on the
-whole sign-off run of the README's results table (run S), which .ci/run made
-in a clean clone and whose model bench fitted the model from the extracted
-core at each corner. The transistor step figures come from the step bench of
-the same run.
+The runs recorded here
+----------------------
+
+The tables below are from model/sweeps.py on the model fitted to the core's
+schematic with the compensation of Rz and split Cc (8 MIM units on GATE, 11
+through 11.7 kOhm), while the drawn core was being redrawn for it. They are not
+from a whole sign-off run. The model bench ran at each corner as
+
+::
+
+   signoff sim build/scratch/sch.toml model --corner CORNER --out /tmp/model_CORNER
+
+where build/scratch/sch.toml is the regulator's configuration without the
+core's layout key (schematic, signoff sim at tt, ss_cold, ff_hot and
+ff_hot_high), and the transistor step bench as
+
+::
+
+   signoff sim build/scratch/sch.toml step --corner tt,ss_cold,ff_hot,ff_hot_high -j 4 --out /tmp/model_steps
+
+The sweep itself, with /tmp/model_runs/CORNER a link to
+/tmp/model_CORNER/spec/model/CORNER, was
+
+::
+
+   python3 model/sweeps.py --runs /tmp/model_runs --steps /tmp/model_steps/spec/step --out /tmp/model_sweeps --jobs 4
+
+and took 3 min 40 s beside other simulations on the same machine. ``make
+sweeps`` after a whole sign-off run gives the same tables on the extracted
+core.
 
 Supply rejection
 ----------------
@@ -82,14 +110,12 @@ the tone coincides with a harmonic of the pattern. Every frequency is therefore
 also run without the tone, and at those five frequencies the bins of the quiet
 run are subtracted from those of the run with the tone. The second table gives
 the quiet run's part of the VOUT bin against the tone's own part. It is under
--90 dB wherever the bin is clear and -49 dB at worst (500 kHz), so even
-without the subtraction no figure would move by more than 0.04 dB. The figures
-at 20, 100 and 200 kHz lie between those of their clear neighbours.
+-84 dB wherever the bin is clear and -60.8 dB at worst (500 kHz, ss_cold), so
+even without the subtraction no figure would move by more than 0.01 dB.
 
 The sweep also runs the model bench's own 10 kHz rejection on the same card
 and load, and stops if the two differ by more than 0.1 dB. They differ by at
-most 0.032 dB. The difference comes from the 5 ns grid, since at tt the same
-deck without the grid gave the bench's figure to 0.01 dB.
+most 0.072 dB.
 
 .. list-table:: Rejection under the clocked domain, model (dB)
    :header-rows: 1
@@ -102,82 +128,82 @@ deck without the grid gave the bench's figure to 0.01 dB.
      - ff_hot_high
    * - 1 kHz
      - clear
-     - 46.74
-     - 45.67
-     - 47.44
-     - 47.18
+     - 45.56
+     - 44.57
+     - 46.50
+     - 46.05
    * - 2 kHz
      - clear
-     - 46.72
-     - 45.65
-     - 47.42
-     - 47.14
+     - 45.52
+     - 44.51
+     - 46.47
+     - 45.98
    * - 5 kHz
      - clear
-     - 46.59
-     - 45.50
-     - 47.33
-     - 46.91
+     - 45.23
+     - 44.16
+     - 46.25
+     - 45.47
    * - 10 kHz
      - clear
-     - 46.17
-     - 45.00
-     - 47.00
-     - 46.17
+     - 44.34
+     - 43.10
+     - 45.54
+     - 44.03
    * - 20 kHz
      - quiet run subtracted
-     - 44.81
-     - 43.44
-     - 45.89
-     - 44.07
+     - 41.95
+     - 40.41
+     - 43.49
+     - 40.76
    * - 25 kHz
      - clear
-     - 44.02
-     - 42.55
-     - 45.21
-     - 42.97
+     - 40.76
+     - 39.14
+     - 42.41
+     - 39.33
    * - 50 kHz
      - clear
-     - 40.24
-     - 38.55
-     - 41.79
-     - 38.45
+     - 36.09
+     - 34.36
+     - 37.96
+     - 34.27
    * - 100 kHz
      - quiet run subtracted
-     - 35.14
-     - 33.39
-     - 36.83
-     - 33.08
+     - 30.91
+     - 29.39
+     - 32.68
+     - 29.22
    * - 125 kHz
      - clear
-     - 33.39
-     - 31.68
-     - 35.08
-     - 31.35
+     - 29.34
+     - 27.98
+     - 31.00
+     - 27.80
    * - 200 kHz
      - quiet run subtracted
-     - 29.79
-     - 28.25
-     - 31.39
-     - 27.91
+     - 26.48
+     - 25.56
+     - 27.73
+     - 25.38
    * - 250 kHz
      - clear
-     - 28.20
-     - 26.80
-     - 29.69
-     - 26.47
+     - 25.39
+     - 24.70
+     - 26.40
+     - 24.53
    * - 500 kHz
      - quiet run subtracted
-     - 24.20
-     - 23.45
-     - 25.14
-     - 23.18
+     - 23.12
+     - 22.93
+     - 23.43
+     - 22.75
    * - 1 MHz
      - quiet run subtracted
-     - 22.13
-     - 21.95
-     - 22.41
-     - 21.73
+     - 21.61
+     - 21.48
+     - 21.71
+     - 21.27
 
 .. list-table:: Pattern in the VOUT tone bin, against the tone (dB)
    :header-rows: 1
@@ -188,70 +214,70 @@ deck without the grid gave the bench's figure to 0.01 dB.
      - ff_hot
      - ff_hot_high
    * - 1 kHz
-     - -125.7
-     - -110.3
-     - -103.9
-     - -109.3
+     - -106.3
+     - -121.4
+     - -94.4
+     - -90.6
    * - 2 kHz
-     - -102.3
-     - -103.1
-     - -103.0
-     - -92.7
+     - -96.2
+     - -108.9
+     - -87.6
+     - -84.1
    * - 5 kHz
-     - -118.9
-     - -114.5
-     - -131.3
-     - -116.8
+     - -112.8
+     - -113.3
+     - -110.9
+     - -93.9
    * - 10 kHz
-     - -117.7
-     - -114.4
-     - -121.5
-     - -111.4
+     - -113.9
+     - -102.5
+     - -111.3
+     - -93.6
    * - 20 kHz
-     - -125.5
-     - -126.0
-     - -132.8
-     - -121.5
+     - -126.9
+     - -99.0
+     - -120.9
+     - -94.3
    * - 25 kHz
-     - -121.8
-     - -116.9
-     - -122.7
-     - -113.2
+     - -117.8
+     - -99.1
+     - -112.9
+     - -95.6
    * - 50 kHz
-     - -149.1
-     - -155.4
-     - -151.5
-     - -143.5
+     - -127.3
+     - -97.3
+     - -160.2
+     - -93.8
    * - 100 kHz
-     - -144.7
-     - -152.2
-     - -144.1
-     - -146.0
+     - -127.0
+     - -97.0
+     - -170.7
+     - -93.6
    * - 125 kHz
-     - -152.1
-     - -148.6
-     - -154.7
-     - -152.9
+     - -127.6
+     - -97.0
+     - -162.1
+     - -93.5
    * - 200 kHz
-     - -129.9
-     - -132.3
-     - -127.2
-     - -131.7
+     - -129.8
+     - -97.0
+     - -131.0
+     - -93.6
    * - 250 kHz
-     - -148.7
-     - -163.4
-     - -148.8
-     - -147.8
+     - -127.1
+     - -97.0
+     - -158.4
+     - -93.6
    * - 500 kHz
-     - -49.0
-     - -61.2
-     - -47.1
-     - -50.7
+     - -63.8
+     - -60.8
+     - -61.8
+     - -63.2
    * - 1 MHz
-     - -68.1
-     - -58.4
-     - -54.8
-     - -61.1
+     - -71.2
+     - -79.8
+     - -79.1
+     - -71.5
 
 .. list-table:: Rejection at 10 kHz, sweep and model bench (dB)
    :header-rows: 1
@@ -259,31 +285,33 @@ deck without the grid gave the bench's figure to 0.01 dB.
    * - Corner
      - Sweep
      - Model bench
+     - Difference
    * - tt
-     - 46.17
-     - 46.20
+     - 44.34
+     - 44.41
+     - -0.064
    * - ss_cold
-     - 45.00
-     - 45.01
+     - 43.10
+     - 43.16
+     - -0.059
    * - ff_hot
-     - 47.00
-     - 47.03
+     - 45.54
+     - 45.61
+     - -0.072
    * - ff_hot_high
-     - 46.17
-     - 46.18
+     - 44.03
+     - 44.06
+     - -0.031
 
-Rejection stays above 40 dB up to 25 kHz at every corner. It falls under
-40 dB between 25 and 50 kHz at ss_cold and ff_hot_high and between 50 and
-100 kHz at tt and ff_hot, as expected above a few tens of kHz. At 100 kHz it
-is 33.1 dB or more. At 1 MHz it is 21.7 to 22.4 dB, under the
-specification's stretch row of 30 dB at every corner. That row is judged on
-the model bench's small-signal figure at a steady 4 mA (psrr_1m_db), which was
-21.9 to 23.1 dB in the same runs, so it is unmet either way.
+Rejection stays above 40 dB up to 20 kHz at every corner. It falls under
+40 dB between 20 and 25 kHz at ss_cold and ff_hot_high and between 25 and
+50 kHz at tt and ff_hot. At 100 kHz it is 29.2 dB or more. At 1 MHz it is 21.3
+to 21.7 dB, under the specification's stretch row of 30 dB at every corner.
 
 Under the domain the model's rejection lies under its small-signal figure at
 a steady 4 mA from the same runs (psrr_10k_model_db and psrr_100k_model_db),
-by 1.62 to 1.82 dB at 10 kHz and by 2.36 to 2.97 dB at 100 kHz, the most at
-ss_cold.
+by 1.86 to 2.39 dB at 10 kHz and by 2.41 to 2.65 dB at 100 kHz, the most at
+ss_cold and tt.
 
 Load steps
 ----------
@@ -309,173 +337,698 @@ within 10 mV of that last level.
      - Recovery (us)
      - Overshoot (mV)
      - Recovery after the fall (us)
+     - Gate past settled (mV)
    * - tt
      - 0.5 to 4 mA
-     - 94.4
-     - 0.518
-     - 91.3
-     - 0.511
+     - 97.3
+     - 0.924
+     - 97.5
+     - 0.907
+     - 0.0
    * - tt
      - 0 to 4 mA
-     - 140.1
-     - 0.630
-     - 127.9
-     - 0.581
+     - 141.9
+     - 1.149
+     - 136.6
+     - 1.104
+     - 0.0
    * - tt
      - 0 to 1 mA
-     - 66.1
-     - 0.434
-     - 59.8
-     - 0.423
+     - 68.6
+     - 0.725
+     - 64.0
+     - 0.712
+     - 0.0
    * - tt
      - 2 to 4 mA
-     - 40.7
-     - 0.320
-     - 40.4
-     - 0.321
-   * - ss_cold
-     - 0.5 to 4 mA
-     - 87.2
-     - 0.609
-     - 84.8
-     - 0.606
-   * - ss_cold
-     - 0 to 4 mA
-     - 131.6
-     - 0.755
-     - 120.7
-     - 0.706
-   * - ss_cold
-     - 0 to 1 mA
-     - 63.5
-     - 0.515
-     - 57.3
-     - 0.506
-   * - ss_cold
-     - 2 to 4 mA
-     - 37.7
-     - 0.367
-     - 37.5
-     - 0.370
-   * - ff_hot
-     - 0.5 to 4 mA
-     - 105.9
-     - 0.448
-     - 101.8
-     - 0.437
-   * - ff_hot
-     - 0 to 4 mA
-     - 153.8
-     - 0.532
-     - 139.8
+     - 42.2
+     - 0.484
+     - 42.5
      - 0.482
+     - 0.0
+   * - ss_cold
+     - 0.5 to 4 mA
+     - 89.6
+     - 1.118
+     - 90.0
+     - 1.101
+     - 0.0
+   * - ss_cold
+     - 0 to 4 mA
+     - 133.0
+     - 1.424
+     - 127.9
+     - 1.375
+     - 0.0
+   * - ss_cold
+     - 0 to 1 mA
+     - 65.8
+     - 0.888
+     - 61.1
+     - 0.874
+     - 0.0
+   * - ss_cold
+     - 2 to 4 mA
+     - 38.7
+     - 0.549
+     - 39.0
+     - 0.548
+     - 0.0
+   * - ff_hot
+     - 0.5 to 4 mA
+     - 109.5
+     - 0.764
+     - 109.3
+     - 0.747
+     - 0.0
+   * - ff_hot
+     - 0 to 4 mA
+     - 156.2
+     - 0.923
+     - 150.4
+     - 0.880
+     - 0.0
    * - ff_hot
      - 0 to 1 mA
-     - 70.2
-     - 0.369
-     - 63.8
-     - 0.357
+     - 73.1
+     - 0.593
+     - 68.6
+     - 0.580
+     - 0.0
    * - ff_hot
      - 2 to 4 mA
-     - 45.8
-     - 0.287
-     - 45.3
-     - 0.287
+     - 47.7
+     - 0.435
+     - 48.0
+     - 0.433
+     - 0.0
    * - ff_hot_high
      - 0.5 to 4 mA
-     - 110.1
-     - 0.720
-     - 106.2
-     - 0.706
+     - 112.4
+     - 1.331
+     - 112.1
+     - 1.307
+     - 0.0
    * - ff_hot_high
      - 0 to 4 mA
-     - 165.9
-     - 0.874
-     - 150.4
-     - 0.788
+     - 166.0
+     - 1.644
+     - 158.3
+     - 1.576
+     - 0.0
    * - ff_hot_high
      - 0 to 1 mA
-     - 79.6
-     - 0.617
-     - 71.6
-     - 0.589
+     - 81.3
+     - 1.083
+     - 75.2
+     - 1.060
+     - 0.0
    * - ff_hot_high
      - 2 to 4 mA
-     - 46.9
-     - 0.456
-     - 46.4
-     - 0.457
+     - 48.3
+     - 0.740
+     - 48.6
+     - 0.737
+     - 0.0
 
 The specification's step (0.5 to 4 mA) is compared below with the transistor
 step bench's rail with the domain alone. The transistor bench switches the
 load fixture's sink by a transistor, whose current edge is not the ideal edge
-of the model's deck. The model's undershoot lies 1.8 to 3.4 mV under the
-transistors' at every corner, and its recoveries are 0.06 to 0.09 us longer.
-Step figures that the specification holds are taken from transistors.
+of the model's deck. The model's undershoot lies 0.7 to 1.2 mV under the
+transistors' at every corner, its overshoot 2.7 to 3.4 mV over them, and its
+recoveries within 0.03 us of theirs. Step figures that the specification holds
+are taken from transistors. (The model bench's own comparison, with the same
+ideal edge on both, gives undershoot errors of 0.01 to 0.24 mV.)
 
 .. list-table:: 0.5 to 4 mA, model and transistors
    :header-rows: 1
 
    * - Corner
-     - Undershoot, model (mV)
-     - Undershoot, transistors (mV)
-     - Recovery, model (us)
-     - Recovery, transistors (us)
-     - Overshoot, model (mV)
-     - Overshoot, transistors (mV)
-     - Recovery after the fall, model (us)
-     - Recovery after the fall, transistors (us)
+     - Undershoot (mV), model
+     - Undershoot (mV), transistors
+     - Recovery (us), model
+     - Recovery (us), transistors
+     - Overshoot (mV), model
+     - Overshoot (mV), transistors
+     - Recovery after the fall (us), model
+     - Recovery after the fall (us), transistors
    * - tt
-     - 94.4
-     - 96.9
-     - 0.518
-     - 0.457
-     - 91.3
-     - 94.5
-     - 0.511
-     - 0.421
+     - 97.3
+     - 98.3
+     - 0.924
+     - 0.919
+     - 97.5
+     - 94.6
+     - 0.907
+     - 0.890
    * - ss_cold
-     - 87.2
-     - 89.0
-     - 0.609
-     - 0.552
-     - 84.8
-     - 87.1
-     - 0.606
-     - 0.515
+     - 89.6
+     - 90.3
+     - 1.118
+     - 1.103
+     - 90.0
+     - 87.3
+     - 1.101
+     - 1.074
    * - ff_hot
-     - 105.9
+     - 109.5
+     - 110.7
+     - 0.764
+     - 0.771
      - 109.3
-     - 0.448
-     - 0.379
-     - 101.8
-     - 106.2
-     - 0.437
-     - 0.349
+     - 106.0
+     - 0.747
+     - 0.740
    * - ff_hot_high
-     - 110.1
-     - 111.9
-     - 0.720
-     - 0.633
-     - 106.2
-     - 108.9
-     - 0.706
+     - 112.4
+     - 113.3
+     - 1.331
+     - 1.315
+     - 112.1
+     - 108.7
+     - 1.307
+     - 1.279
+
+Against domain capacitance
+--------------------------
+
+The decks benches/model/margin.sp and benches/model/step.sp are those of the
+model bench, run here on the model alone. Both wire the model as
+ip/khoquietrail.spice wires the core (the 0.2 Ohm strap and the sense line to
+the bypass array), with VDD through 0.5 Ohm and VREF through 10 kOhm, and put
+an ideal capacitance from 0 to 20 nF on the rail beside the bypass array.
+margin.sp opens the loop at FB with a series source and gives the phase margin
+and unity-gain frequency (measure/phase.py) with no load and at 4 mA. step.sp
+steps an ideal load from 0.5 mA to 4 mA and back, and from none to 4 mA and
+back, with 1 ns edges; the load stays high for 20 us, and the record runs on
+40 us after the release, longer (160 or 640 us) where the rail still moves by
+1 mV in its last 5 us. Undershoot and the settling after the release are
+measured by benches/step.py as above, the settling to within 10 mV of the
+record's last level. The sweep checks its own runs at 1 nF with no load and at
+no domain capacitance against the model bench's margin and undershoot on the
+same card, and stops if they differ by more than 0.01 deg or 0.1 mV.
+
+.. list-table:: Agreement with the model bench
+   :header-rows: 1
+
+   * - Corner
+     - Margin at 1 nF, sweep (deg)
+     - Margin at 1 nF, model bench (deg)
+     - Undershoot, sweep (mV)
+     - Undershoot, model bench (mV)
+   * - tt
+     - 68.69
+     - 68.69
+     - 97.99
+     - 97.99
+   * - ss_cold
+     - 73.70
+     - 73.70
+     - 90.29
+     - 90.29
+   * - ff_hot
+     - 62.80
+     - 62.80
+     - 110.21
+     - 110.21
+   * - ff_hot_high
+     - 70.90
+     - 70.90
+     - 113.09
+     - 113.09
+
+.. list-table:: Phase margin, no load (deg)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 92.2
+     - 95.3
+     - 88.3
+     - 93.4
+   * - 0.2 nF
+     - 86.1
+     - 89.8
+     - 81.4
+     - 87.6
+   * - 0.5 nF
+     - 78.3
+     - 82.8
+     - 72.9
+     - 80.2
+   * - 1 nF
+     - 68.7
+     - 73.7
+     - 62.8
+     - 70.9
+   * - 2 nF
+     - 56.8
+     - 62.0
+     - 50.9
+     - 59.1
+   * - 5 nF
+     - 41.0
+     - 45.6
+     - 36.0
+     - 42.9
+   * - 10 nF
+     - 30.8
+     - 34.5
+     - 26.8
+     - 32.3
+   * - 20 nF
+     - 22.8
+     - 25.7
+     - 19.8
+     - 24.0
+
+.. list-table:: Phase margin, 4 mA (deg)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 98.3
+     - 101.3
+     - 94.3
+     - 99.7
+   * - 0.2 nF
+     - 97.6
+     - 100.8
+     - 93.4
+     - 99.1
+   * - 0.5 nF
+     - 96.6
+     - 100.0
+     - 92.1
+     - 98.3
+   * - 1 nF
+     - 94.9
+     - 98.7
+     - 89.8
+     - 96.8
+   * - 2 nF
+     - 91.6
+     - 96.2
+     - 85.5
+     - 93.9
+   * - 5 nF
+     - 82.6
+     - 88.9
+     - 74.4
+     - 85.9
+   * - 10 nF
+     - 71.4
+     - 79.1
+     - 62.0
+     - 75.4
+   * - 20 nF
+     - 57.9
+     - 66.0
+     - 48.7
+     - 62.0
+
+.. list-table:: Unity-gain frequency, no load (MHz)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 0.564
+     - 0.473
+     - 0.663
+     - 0.424
+   * - 0.2 nF
+     - 0.550
+     - 0.462
+     - 0.645
+     - 0.414
+   * - 0.5 nF
+     - 0.521
+     - 0.441
+     - 0.607
+     - 0.394
+   * - 1 nF
+     - 0.469
+     - 0.401
+     - 0.543
+     - 0.357
+   * - 2 nF
+     - 0.391
+     - 0.338
+     - 0.449
+     - 0.300
+   * - 5 nF
+     - 0.278
+     - 0.242
+     - 0.316
+     - 0.215
+   * - 10 nF
+     - 0.205
+     - 0.179
+     - 0.232
+     - 0.159
+   * - 20 nF
+     - 0.148
+     - 0.129
+     - 0.168
+     - 0.115
+
+.. list-table:: Unity-gain frequency, 4 mA (MHz)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 0.531
+     - 0.443
+     - 0.630
+     - 0.401
+   * - 0.2 nF
+     - 0.531
+     - 0.443
+     - 0.629
+     - 0.401
+   * - 0.5 nF
+     - 0.531
+     - 0.443
+     - 0.629
+     - 0.401
+   * - 1 nF
+     - 0.530
+     - 0.442
+     - 0.627
+     - 0.400
+   * - 2 nF
+     - 0.526
+     - 0.440
+     - 0.619
+     - 0.398
+   * - 5 nF
+     - 0.503
+     - 0.428
      - 0.580
+     - 0.385
+   * - 10 nF
+     - 0.455
+     - 0.397
+     - 0.508
+     - 0.353
+   * - 20 nF
+     - 0.376
+     - 0.338
+     - 0.408
+     - 0.298
+
+With no load the margin falls with the follower's pole, which the domain's
+capacitance lowers towards the unity-gain frequency: it stays at 50 deg or more
+up to 2 nF at every corner (50.9 deg at ff_hot, the least), and falls to 36.0
+to 45.6 deg at 5 nF and 19.8 to 25.7 deg at 20 nF. At 4 mA the follower's pole
+lies higher, and the margin stays at 48.7 deg or more up to 20 nF. The model's
+margin at 1 nF with no load lies 0.3 to 1.4 deg over the transistors' (README,
+Model). The transistors' own margin with no load and 2 nF, from the same deck
+on the schematic beside the model bench's runs (not by the sweep), was 56.1,
+61.2, 50.7 and 57.6 deg at tt, ss_cold, ff_hot and ff_hot_high.
+
+.. list-table:: Undershoot, 0.5 to 4 mA in 1 ns (mV)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 98.0
+     - 90.3
+     - 110.2
+     - 113.1
+   * - 0.2 nF
+     - 96.5
+     - 89.2
+     - 108.1
+     - 111.5
+   * - 0.5 nF
+     - 94.1
+     - 87.3
+     - 104.7
+     - 108.8
+   * - 1 nF
+     - 90.1
+     - 84.2
+     - 99.3
+     - 104.6
+   * - 2 nF
+     - 83.5
+     - 78.8
+     - 90.8
+     - 97.4
+   * - 5 nF
+     - 70.9
+     - 68.1
+     - 75.5
+     - 83.4
+   * - 10 nF
+     - 59.9
+     - 58.3
+     - 62.9
+     - 71.0
+   * - 20 nF
+     - 49.2
+     - 48.5
+     - 51.0
+     - 58.8
+
+.. list-table:: Settling to within 10 mV after the release from 4 to 0.5 mA (us)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 0.91
+     - 1.11
+     - 0.75
+     - 1.31
+   * - 0.2 nF
+     - 0.91
+     - 1.10
+     - 0.74
+     - 1.30
+   * - 0.5 nF
+     - 0.90
+     - 1.10
+     - 0.73
+     - 1.29
+   * - 1 nF
+     - 0.87
+     - 1.08
+     - 0.64
+     - 1.27
+   * - 2 nF
+     - 0.79
+     - 0.99
+     - 0.69
+     - 1.12
+   * - 5 nF
+     - 1.03
+     - 1.13
+     - 1.74
+     - 1.34
+   * - 10 nF
+     - 2.63
+     - 1.50
+     - 2.65
+     - 3.29
+   * - 20 nF
+     - 4.01
+     - 4.11
+     - 3.92
+     - 5.03
+
+.. list-table:: Overshoot after the release from 4 to 0.5 mA (mV)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 98.2
+     - 90.7
+     - 110.0
+     - 112.8
+   * - 0.2 nF
+     - 94.1
+     - 87.4
+     - 104.5
+     - 108.3
+   * - 0.5 nF
+     - 89.0
+     - 83.3
+     - 97.9
+     - 102.8
+   * - 1 nF
+     - 82.6
+     - 77.9
+     - 90.0
+     - 95.8
+   * - 2 nF
+     - 74.0
+     - 70.6
+     - 79.7
+     - 86.3
+   * - 5 nF
+     - 60.7
+     - 58.7
+     - 64.3
+     - 71.4
+   * - 10 nF
+     - 50.5
+     - 49.4
+     - 52.8
+     - 59.7
+   * - 20 nF
+     - 41.0
+     - 40.5
+     - 42.4
+     - 48.8
+
+.. list-table:: Settling to within 10 mV after the release from 4 mA to none (us)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 1.11
+     - 1.38
+     - 0.88
+     - 1.58
+   * - 0.2 nF
+     - 1.07
+     - 1.34
+     - 0.83
+     - 1.52
+   * - 0.5 nF
+     - 0.88
+     - 1.17
+     - 0.71
+     - 1.27
+   * - 1 nF
+     - 1.00
+     - 1.18
+     - 1.41
+     - 1.33
+   * - 2 nF
+     - 2.47
+     - 2.75
+     - 2.22
+     - 3.19
+   * - 5 nF
+     - 4.55
+     - 5.25
+     - 4.83
+     - 5.82
+   * - 10 nF
+     - 8.70
+     - 8.44
+     - 7.72
+     - 11.25
+   * - 20 nF
+     - 13.71
+     - 15.78
+     - 14.96
+     - 17.71
+
+.. list-table:: Overshoot after the release from 4 mA to none (mV)
+   :header-rows: 1
+
+   * - Domain capacitance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - 0 nF
+     - 137.4
+     - 128.7
+     - 151.1
+     - 159.1
+   * - 0.2 nF
+     - 128.5
+     - 121.2
+     - 140.1
+     - 149.3
+   * - 0.5 nF
+     - 119.2
+     - 113.2
+     - 128.8
+     - 139.0
+   * - 1 nF
+     - 108.7
+     - 104.0
+     - 116.4
+     - 127.2
+   * - 2 nF
+     - 95.8
+     - 92.6
+     - 101.5
+     - 112.7
+   * - 5 nF
+     - 77.1
+     - 75.5
+     - 80.6
+     - 91.4
+   * - 10 nF
+     - 63.3
+     - 62.7
+     - 65.5
+     - 75.5
+   * - 20 nF
+     - 50.8
+     - 50.7
+     - 52.0
+     - 61.0
+
+More capacitance lowers the undershoot and the overshoot, and lengthens the
+settling after the release. After the release to 0.5 mA the rail settles within
+1.74 us up to 5 nF, within 3.29 us at 10 nF and within 5.03 us at 20 nF. After
+the release to no load only the bleeder discharges the rail once the follower
+is off, so from 1 nF on the settling grows with the capacitance: within 1.58 us up to 1 nF,
+3.19 us at 2 nF, 5.82 us at 5 nF, 11.25 us at 10 nF and 17.71 us at 20 nF, each
+the most at ff_hot_high.
 
 Range of the step model
 -----------------------
 
 The model's OTA is a transconductance limited to its tail current, and its
-output is not clipped at the supply as the mirror's output is. Every step
+output is not clipped at the supply as the mirror's output is. Every load step
 above ends at 4 mA or less, and in each of them the model's gate rises to its
 settled level under the high load without passing it (``sweeps.md`` gives the
 excess, 0.0 mV in every step), so no step asks the OTA for more than its
-static point at 4 mA. Larger steps, and loads beyond the 8 mA range of the
+static point at 4 mA. Larger steps, and loads beyond the 5.5 mA range of the
 follower fit, are outside the model's validity, because there the transistor
 OTA would run into the supply while the model's would not.
 
-Note that the model's gate is an inner node whose level the fit sets with the
-follower's threshold taken as zero, so its voltage is not the core's gate
-voltage. Under 4 mA it settles at 1.21 V at ff_hot and at 1.55 V at
-ff_hot_high, which share process, supply and temperature, so the model cannot
-show the mirror's headroom under the gate.
+The model's gate is the core's GATE, whose level the fit measures (README,
+Model): under 4 mA it settles at 0.998 V at tt, 1.092 V at ss_cold, 0.861 V
+at ff_hot and 0.860 V at ff_hot_high, within 1 mV of the core's. The model
+shows where the gate sits, but not the mirror's headroom under it.

@@ -10,6 +10,9 @@ from string import Template
 import numpy as np
 
 from measure import wrdata
+from measure.edges import crossings
+from measure.periods import average
+from measure.phase import phase_margin
 from measure.tone import tone
 from measure.wrdata import DataError
 from model import fit
@@ -24,6 +27,8 @@ SLEW_LEVELS = (0.05, 0.25)
 SLEW_START = 0.5e-6
 SLEW_ROUNDS = 6
 SLEW_AGREEMENT = 0.005
+# window of the level before a load edge, as in benches/step.py
+LEVEL_WINDOW = 0.5e-6
 
 # lines of an ngspice log that void a run
 FAILURES = ("error", "fatal", "unrecognized parameter", "out of bounds", "singular", "timestep too small", "source stepping failed")
@@ -106,13 +111,17 @@ def simulate(deck, folder, fields, temp):
 
 
 def model_core(folder, params, name="model_core.spice"):
-    """A circuit file that defines core and bypass by the model, for the fit decks."""
+    """A circuit file that defines core and bypass by the model, for the fit decks.
+
+    The model's GATE terminal is the core's node gate, so that a deck probes
+    xcore.gate on the model as on the transistors.
+    """
     card = fit.model_card(dict(params, cr=0.0))
     text = "\n".join(
         [
             "* core and bypass of the macromodel, written by model/bench.py",
             ".subckt core VDD VSS VREF FB VOUT",
-            "Nmodel VDD VSS VREF FB VOUT khoquietrail_fit",
+            "Nmodel VDD VSS VREF FB VOUT gate khoquietrail_fit",
             ".ends core",
             ".subckt bypass VOUT VSS",
             f"Cbypass VOUT VSS {params['cr']:.9g}",
@@ -137,31 +146,74 @@ def transistor_circuit(folder):
     return path
 
 
+def read_op(folder):
+    """Load, VOUT, VDD current and GATE of the closed-loop sweep over load."""
+    load, (vout, supply, gate) = wrdata.read(Path(folder) / "fit_op.txt", 3)
+    return load, vout, -supply, gate
+
+
 def read_points(folder):
-    """Closed-loop output and supply current at no load and at 4 mA."""
-    load, (vout, supply) = wrdata.read(Path(folder) / "fit_op.txt", 2)
+    """Closed-loop output, load, supply current and GATE at no load and at 4 mA."""
+    load, vout, supply, gate = read_op(folder)
     points = {}
     for key, current in (("0", 0.0), ("4", 4e-3)):
         index = np.nonzero(np.isclose(load, current, atol=1e-9))[0]
         if index.size != 1:
             raise DataError(f"fit_op.txt: no single point at {current * 1e3:g} mA")
-        points[key] = (float(vout[index[0]]), current, float(-supply[index[0]]))
+        points[key] = (float(vout[index[0]]), current, float(supply[index[0]]), float(gate[index[0]]))
     return points
 
 
+def read_follower(folder):
+    """VOUT, the current delivered into it, and GATE's one level, of the forced sweep."""
+    forced, (delivered, _, gate) = wrdata.read(Path(folder) / "fit_follower.txt", 3)
+    if np.ptp(gate) > 1e-3:
+        raise DataError(f"fit_follower.txt: GATE moves by {np.ptp(gate) * 1e3:.3g} mV, while FB holds it")
+    return forced, delivered, float(np.median(gate))
+
+
+def gate_points(folder, follower_gate):
+    """(VOUT, load, GATE) of the closed-loop sweep within the follower's range, and the forced sweep's gate."""
+    load, vout, _, gate = read_op(folder)
+    points = [(float(v), float(i), float(g)) for i, v, g in zip(load, vout, gate) if i <= fit.FOLLOWER_RANGE]
+    return points + [(math.nan, None, follower_gate)]
+
+
+AC_RECORDS = ("loop_0", "fb_0", "supply_loop_0", "loop_4", "fb_4", "supply_loop_4", "supply_0", "supply_4", "forced",
+              "gate_loop_0", "gate_loop_4", "gate_supply_0", "gate_supply_4", "gate_output",
+              "gate_injected_0", "out_injected_0", "gate_injected_4", "out_injected_4", "reference_loop_0",
+              "reference_loop_4", "forced_0", "gate_output_0")
+
+
 def read_ac(folder):
-    freq, columns = wrdata.complex_columns(Path(folder) / "fit_ac.txt", 9)
+    freq, columns = wrdata.complex_columns(Path(folder) / "fit_ac.txt", len(AC_RECORDS))
     freq = freq.real if np.iscomplexobj(freq) else freq
-    loop_0, fb_0, supply_loop_0, loop_4, fb_4, supply_loop_4, supply_0, supply_4, forced = columns
+    c = dict(zip(AC_RECORDS, columns))
     measured = {
-        "loop_0": loop_0 / fb_0,
-        "drain_0": -supply_loop_0 / fb_0,
-        "loop_4": loop_4 / fb_4,
-        "drain_4": -supply_loop_4 / fb_4,
-        "supply_0": supply_0,
-        "supply_4": supply_4,
-        "admittance": -forced,
+        "loop_0": c["loop_0"] / c["fb_0"],
+        "gate_loop_0": c["gate_loop_0"] / c["fb_0"],
+        "drain_0": -c["supply_loop_0"] / c["fb_0"],
+        "loop_4": c["loop_4"] / c["fb_4"],
+        "gate_loop_4": c["gate_loop_4"] / c["fb_4"],
+        "drain_4": -c["supply_loop_4"] / c["fb_4"],
+        "supply_0": c["supply_0"],
+        "supply_4": c["supply_4"],
+        "gate_supply_0": c["gate_supply_0"],
+        "gate_supply_4": c["gate_supply_4"],
+        "admittance_4": -c["forced"],
+        "gate_output_4": c["gate_output"],
+        "admittance_0": -c["forced_0"],
+        "gate_output_0": c["gate_output_0"],
+        "gate_injected_0": c["gate_injected_0"],
+        "out_injected_0": c["out_injected_0"],
+        "gate_injected_4": c["gate_injected_4"],
+        "out_injected_4": c["out_injected_4"],
+        "reference_0": -c["reference_loop_0"] / c["fb_0"],
+        "reference_4": -c["reference_loop_4"] / c["fb_4"],
     }
+    for key, value in measured.items():
+        if not np.all(np.isfinite(value)) or not np.all(np.abs(value) > 0):
+            raise DataError(f"fit_ac.txt: record {key} is zero or not finite")
     return freq, measured
 
 
@@ -213,26 +265,37 @@ def fit_records(folder, vdd, temp, fields):
     ut = fit.thermal_voltage(temp)
     points = read_points(folder)
     vout_4 = points["4"][0]
-    forced, (delivered, _) = wrdata.read(folder / "fit_follower.txt", 2)
+    forced, delivered, held = read_follower(folder)
+    gates = gate_points(folder, held)
     freq, measured = read_ac(folder)
     cr = read_bypass(folder)
     slew = read_slew(folder)
 
-    params = {"vdd0": vdd, "vout0": vout_4, "vt5": 0.0, "lambda5": 0.5, "theta5": 0.0, "cc": fit.GATE_SCALE}
+    # the follower's curve at the held gate, then its slope factor and threshold from GATE's level over load
+    params = {"vdd0": vdd, "vout0": vout_4, "lambda5": 0.5, "theta5": 0.0}
     follower, follower_error = fit.fit_follower(forced, delivered, vdd, ut, params)
-    params = fit.initial(measured, freq, dict(params, **follower))
-    params["cgs5"] = fit.output_capacitance(freq, measured["admittance"])
+    params.update(follower)
+    params["n5"], params["vt5"] = fit.gate_line(params, gates, vdd, ut)
+    params["vgate0"] = points["4"][3]
     supply, (sunk, _) = wrdata.read(folder / "fit_bias.txt", 2)
+    params = fit.initial(measured, freq, params, cr)
     params["kvb"] = fit.bias_coupling(supply, -sunk, params)
-    # the small-signal fit first on the follower's own curve, from several slope factors, then both together
+    # the tail's start from the rise: the gate slews at itail over its capacitance
+    params.update(itail=slew * params["n5"] * (params["cc"] + params["czero"]), ibias=0.0)
+
+    # the small-signal fit first from several starts of the compensation, then with the follower's curve
     best = None
-    for n5 in fit.SLOPE_FACTORS:
-        trial = dict(params, n5=n5)
-        small, error = fit.fit_small_signal(measured, freq, trial, points, vdd, ut, cr, (forced, delivered), curve=False)
+    for trial in fit.starts(params):
+        try:
+            small, error = fit.fit_small_signal(measured, freq, trial, points, gates, vdd, ut, cr, (forced, delivered), curve=False)
+        except DataError:
+            continue
         if best is None or error < best[1]:
             best = (small, error)
+    if best is None:
+        raise DataError("small-signal fit: no start converged")
     params.update(best[0])
-    small, small_error = fit.fit_small_signal(measured, freq, params, points, vdd, ut, cr, (forced, delivered))
+    small, small_error = fit.fit_small_signal(measured, freq, params, points, gates, vdd, ut, cr, (forced, delivered))
     params.update(small)
     record = fit.follower_record(forced, delivered)
     follower_error = float(np.max(np.abs(fit.follower_residual(*record, vdd, ut, params))))
@@ -252,13 +315,116 @@ def fit_records(folder, vdd, temp, fields):
     else:
         raise DataError(f"tail fit: the model's rise stays {model_slew / slew - 1:+.1%} off the core's after {SLEW_ROUNDS} rounds")
 
+    vp, gate = fit.gate_levels(params, gates, vdd, ut)
     quality = {
+        "gate_error": float(np.max(np.abs(gate - params["n5"] * vp - params["vt5"]))),
         "follower_error": follower_error,
         "small_signal_error": small_error,
         "slew": slew,
         "model_slew": model_slew,
+        "record_error": fit.record_error(params, measured, freq, points, vdd, ut, cr),
     }
     return params, quality, points
+
+
+# the model bench's own comparisons of model and transistors beside the fit: phase margin with no load and
+# MARGIN_DOMAIN of domain capacitance, and the undershoot of the specification's step with no domain capacitance
+MARGIN_DOMAIN = 1e-9
+STEP_LOW, STEP_HIGH = 0.5e-3, 4e-3
+STEP_WIDTH = 10e-6
+STEP_STOP = 22e-6
+# the step deck's drive, 0 to 1.8 V, as in benches/step.py
+STEP_DRIVE = 1.8
+
+
+def loop_gain(folder, circuit, vdd, temp, cdomain, load=0.0):
+    """Frequency and loop gain of the regulator on `circuit`, opened at FB, with `cdomain` on the rail."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = {"circuit": str(circuit), "vdd": f"{vdd:.6g}", "cdomain": f"{cdomain:.6g}", "load": f"{load:.6g}"}
+    simulate("margin.sp", folder, fields, temp)
+    return read_margin(folder)
+
+
+def read_margin(folder):
+    """Frequency and loop gain T = -v(sense) / v(fb) of margin.txt in `folder`."""
+    freq, (injected, sensed, _, _) = wrdata.complex_columns(Path(folder) / "margin.txt", 4)
+    if not np.all(np.abs(injected) > 0):
+        raise DataError(f"{Path(folder) / 'margin.txt'}: no injected signal at some frequency")
+    return freq.real if np.iscomplexobj(freq) else freq, -sensed / injected
+
+
+def margin(freq, gain):
+    """Phase margin in degrees and unity-gain frequency in Hz of a loop gain T = -returned / injected."""
+    return phase_margin(freq, gain)
+
+
+def compare_margins(model, transistors):
+    """Phase margins of the model and the transistors, each (frequency, loop gain), and the magnitude of their difference."""
+    modelled, modelled_unity = margin(*model)
+    measured, measured_unity = margin(*transistors)
+    return {
+        "model": modelled,
+        "transistors": measured,
+        "error": abs(modelled - measured),
+        "model_unity": modelled_unity,
+        "transistors_unity": measured_unity,
+    }
+
+
+def step_run(folder, circuit, vdd, temp, low, high, cdomain=0.0, width=STEP_WIDTH, stop=STEP_STOP):
+    """Time, drive and rail of a load step from `low` to `high` and back, 1 ns edges, on `circuit`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = {
+        "circuit": str(circuit),
+        "regulator": str(ROOT / "ip" / "khoquietrail.spice"),
+        "vdd": f"{vdd:.6g}",
+        "cdomain": f"{cdomain:.6g}",
+        "low": f"{low:.9g}",
+        "slope": f"{(high - low) / STEP_DRIVE:.9g}",
+        "width": f"{width:.9g}",
+        "stop": f"{stop:.9g}",
+    }
+    simulate("step.sp", folder, fields, temp)
+    return read_step(folder)
+
+
+def read_step(folder):
+    """Time, drive and rail of step.txt in `folder`."""
+    time, (drive, rail) = wrdata.read(Path(folder) / "step.txt", 2)
+    return time, drive, rail
+
+
+def undershoot(time, drive, rail):
+    """Undershoot in volts of the rail under the load's rising edge, as benches/step.py takes it.
+
+    The level is the mean over LEVEL_WINDOW before the edge, and the lowest
+    rail is taken from the edge to the load's release, or to the record's end.
+    """
+    time, rail = wrdata.record(time, rail, "undershoot")
+    time, drive = wrdata.record(time, drive, "undershoot")
+    up = crossings(time, drive, STEP_DRIVE / 2, rising=True)
+    if up.size != 1:
+        raise DataError(f"undershoot: expected one rising load edge, found {up.size}")
+    up = up[0]
+    down = crossings(time, drive, STEP_DRIVE / 2, rising=False)
+    end = down[0] if down.size else time[-1]
+    if time[0] > up - LEVEL_WINDOW:
+        raise DataError("undershoot: the record starts too late for the level before the edge")
+    before = average(time, rail, up - LEVEL_WINDOW, up)
+    first = np.searchsorted(time, up, side="right") - 1
+    loaded = (np.arange(time.size) >= first) & (time <= end)
+    if not loaded.any():
+        raise DataError("undershoot: no sample under the load")
+    return max(before - float(rail[loaded].min()), 0.0)
+
+
+def compare_undershoots(model, transistors):
+    """Undershoots of the model and the transistors, each (time, drive, rail), and the magnitude of their difference."""
+    modelled = undershoot(*model)
+    measured = undershoot(*transistors)
+    return {"model": modelled, "transistors": measured, "error": abs(modelled - measured)}
 
 
 # pattern period of the domain at 5 MHz, and the settling before the record
@@ -275,18 +441,26 @@ def model_file(folder, params):
     return path
 
 
-def compare(folder, circuit, model, vdd, temp):
-    """Supply rejection in dB of the transistors and of the model, 1 kHz to 10 MHz."""
-    fields = {
-        "circuit": str(circuit),
-        "regulator": str(ROOT / "ip" / "khoquietrail.spice"),
-        "model": str(model),
-        "vdd": f"{vdd:.6g}",
-    }
+def supply_rejection(folder, circuit, vdd, temp):
+    """Frequency and supply rejection in dB of the regulator on `circuit` at 4 mA, 1 kHz to 10 MHz."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = {"circuit": str(circuit), "regulator": str(ROOT / "ip" / "khoquietrail.spice"), "vdd": f"{vdd:.6g}"}
     simulate("compare.sp", folder, fields, temp)
-    freq, (vdd_t, vout_t, vdd_m, vout_m) = wrdata.complex_columns(Path(folder) / "compare.txt", 4)
-    transistors = 20 * np.log10(np.abs(vdd_t / vout_t))
-    model_db = 20 * np.log10(np.abs(vdd_m / vout_m))
+    freq, (supply, rail) = wrdata.complex_columns(folder / "compare.txt", 2)
+    return freq.real if np.iscomplexobj(freq) else freq, 20 * np.log10(np.abs(supply / rail))
+
+
+def compare(folder, circuit, core, vdd, temp):
+    """Supply rejection in dB of the transistors and of the model, 1 kHz to 10 MHz, each in its own run.
+
+    `core` is the model's circuit file from model_core, so that both run in
+    the regulator's own wiring (ip/khoquietrail.spice).
+    """
+    freq, transistors = supply_rejection(Path(folder) / "compare_transistors", circuit, vdd, temp)
+    model_freq, model_db = supply_rejection(Path(folder) / "compare_model", core, vdd, temp)
+    if model_freq.shape != freq.shape or not np.allclose(model_freq, freq):
+        raise DataError("compare.txt: the model's and the transistors' frequencies differ")
     return freq, transistors, model_db
 
 

@@ -1,4 +1,5 @@
-"""Long records of the fitted model at every corner: rejection against frequency under the domain, and load steps."""
+"""Long records of the fitted model at every corner: rejection against frequency under the domain, load steps,
+and phase margin, unity-gain frequency, undershoot and settling against domain capacitance."""
 
 import argparse
 import importlib.util
@@ -37,6 +38,22 @@ AGREEMENT = 0.1
 # load steps, low and high current
 LOAD_STEPS = ((0.5e-3, 4e-3), (0.0, 4e-3), (0.0, 1e-3), (2e-3, 4e-3))
 SPECIFIED_STEP = (0.5e-3, 4e-3)
+
+# domain capacitance, ideal, on the rail beside the bypass array
+DOMAIN_CAPACITANCES = (0.0, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
+# loop gain with no load and at 4 mA
+MARGIN_LOADS = (0.0, 4e-3)
+# steps whose release is judged: to 0.5 mA (the specification's step) and to none
+RELEASE_STEPS = ((0.5e-3, 4e-3), (0.0, 4e-3))
+# the load stays high this long, and the record runs on after the release by the first of these that settles
+RELEASE_WIDTH = 20e-6
+RELEASE_AFTER = (40e-6, 160e-6, 640e-6)
+# settled: the rail moves less than this over the record's last SETTLED_WINDOW
+SETTLED = 1e-3
+SETTLED_WINDOW = 5e-6
+# agreement with the model bench's own runs of the same card: degrees and volts
+MARGIN_AGREEMENT = 0.01
+UNDERSHOOT_AGREEMENT = 0.1e-3
 
 
 def load_bench(name):
@@ -119,6 +136,10 @@ def step_label(low, high):
     return f"{low * 1e3:g} to {high * 1e3:g} mA"
 
 
+def capacitance_label(capacitance):
+    return f"{capacitance * 1e9:g} nF"
+
+
 # runs, each in its own folder and process
 
 def tone_run(folder, model, vdd, temp, load, frequency, amplitude):
@@ -163,6 +184,32 @@ def step_run(folder, model, vdd, temp, low, high):
     return step_record(folder / "sweep_step.txt")
 
 
+def margin_run(folder, core, vdd, temp, capacitance, load):
+    """Phase margin in degrees and unity-gain frequency in Hz of the model in the regulator's wiring."""
+    return bench.margin(*bench.loop_gain(folder, core, vdd, temp, capacitance, load))
+
+
+def settled(time, rail):
+    """Whether the rail moves by less than SETTLED over the record's last SETTLED_WINDOW."""
+    end = time >= time[-1] - SETTLED_WINDOW
+    return float(np.ptp(rail[end])) < SETTLED
+
+
+def release_run(folder, core, vdd, temp, low, high, capacitance):
+    """Undershoot, recovery, overshoot and settling after the release, of a step from `low` to `high` and back.
+
+    The record runs on after the release until the rail has settled, by the
+    first of RELEASE_AFTER that suffices, so that the settling is measured to
+    the rail's final level.
+    """
+    for after in RELEASE_AFTER:
+        stop = 2e-6 + RELEASE_WIDTH + after
+        time, drive, rail = bench.step_run(folder, core, vdd, temp, low, high, capacitance, RELEASE_WIDTH, stop)
+        if settled(time, rail):
+            return STEP.figures(time, drive, rail)
+    raise DataError(f"{folder}: the rail has not settled {after * 1e6:g} us after the release")
+
+
 # measurements
 
 def rejection(frequency, toned, quiet):
@@ -196,16 +243,32 @@ def step_record(path):
     return (*figures, float(gate[(time >= up) & (time <= down)].max() - settled))
 
 
+# rails of the transistor step bench's step.dat, the first from 0.5 mA with the domain alone
+STEP_RAILS = len(getattr(STEP, "LABELS", range(4)))
+
+
 def transistor_step(folder):
-    """Figures of the transistor step bench's rail from 0.5 mA with the domain alone, its first of four."""
-    time, (step, vout, *_) = wrdata.read(Path(folder) / "step.dat", 5)
+    """Figures of the transistor step bench's rail from 0.5 mA with the domain alone, its first."""
+    time, (step, vout, *_) = wrdata.read(Path(folder) / "step.dat", 1 + STEP_RAILS)
     return step_figures(time, step, vout)
+
+
+def bench_figures(folder):
+    """The model bench's own phase margin at MARGIN_DOMAIN, no load, and undershoot of its step, on the same card."""
+    folder = Path(folder)
+    margin = bench.margin(*bench.read_margin(folder / "margin_model"))[0]
+    undershoot = bench.undershoot(*bench.read_step(folder / "step_model"))
+    return margin, undershoot
 
 
 # the sweep
 
-def jobs(corners, inputs, out):
-    """Every run as (key, function, arguments), longest first."""
+def jobs(corners, inputs, out, cores=None):
+    """Every run as (key, function, arguments), longest first.
+
+    `cores` maps each corner to the model's circuit file for the regulator's
+    wiring (bench.model_core); without it the capacitance sweep is left out.
+    """
     listed = []
     loads = {corner: bench.pwl(*inputs[corner][3:]) for corner in corners}
     for frequency in FREQUENCIES:
@@ -224,6 +287,17 @@ def jobs(corners, inputs, out):
             model, vdd, temp, _, _ = inputs[corner]
             folder = out / corner / f"step_{low * 1e3:g}_{high * 1e3:g}ma"
             listed.append(((corner, "step", low, high), step_run, (folder, model, vdd, temp, low, high)))
+    for capacitance in reversed(DOMAIN_CAPACITANCES) if cores else ():
+        for corner in corners:
+            _, vdd, temp, _, _ = inputs[corner]
+            folder = out / corner / f"domain_{capacitance * 1e9:g}nf"
+            for low, high in RELEASE_STEPS:
+                key = (corner, "release", low, high, capacitance)
+                arguments = (folder / f"release_{low * 1e3:g}_{high * 1e3:g}ma", cores[corner], vdd, temp, low, high, capacitance)
+                listed.append((key, release_run, arguments))
+            for load in MARGIN_LOADS:
+                arguments = (folder / f"margin_{load * 1e3:g}ma", cores[corner], vdd, temp, capacitance, load)
+                listed.append(((corner, "margin", load, capacitance), margin_run, arguments))
     return listed
 
 
@@ -243,6 +317,45 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def capacitance_report(corners, results, references):
+    """The tables of the capacitance sweep, after checking it against the model bench's own figures."""
+    low, high = SPECIFIED_STEP
+    rows = []
+    for corner in corners:
+        margin = results[corner, "margin", 0.0, bench.MARGIN_DOMAIN][0]
+        undershoot = results[corner, "release", low, high, 0.0][0]
+        reference_margin, reference_undershoot = references[corner]
+        if abs(margin - reference_margin) > MARGIN_AGREEMENT:
+            raise DataError(f"{corner}: the sweep's margin at 1 nF is {margin - reference_margin:+.3f} deg from the model bench's")
+        if abs(undershoot - reference_undershoot) > UNDERSHOOT_AGREEMENT:
+            raise DataError(f"{corner}: the sweep's undershoot is {(undershoot - reference_undershoot) * 1e3:+.3f} mV from the model bench's")
+        rows.append([corner, f"{margin:.2f}", f"{reference_margin:.2f}", f"{undershoot * 1e3:.2f}", f"{reference_undershoot * 1e3:.2f}"])
+    text = [
+        "## Against domain capacitance",
+        "",
+        "### Agreement with the model bench (phase margin at 1 nF and no load, deg; undershoot with no domain capacitance, mV)",
+        "",
+        table(["corner", "margin, sweep", "margin, model bench", "undershoot, sweep", "undershoot, model bench"], rows),
+    ]
+    figures = [
+        ("Phase margin, no load (deg)", lambda c, x: f"{results[c, 'margin', 0.0, x][0]:.1f}"),
+        ("Phase margin, 4 mA (deg)", lambda c, x: f"{results[c, 'margin', 4e-3, x][0]:.1f}"),
+        ("Unity-gain frequency, no load (MHz)", lambda c, x: f"{results[c, 'margin', 0.0, x][1] / 1e6:.3f}"),
+        ("Unity-gain frequency, 4 mA (MHz)", lambda c, x: f"{results[c, 'margin', 4e-3, x][1] / 1e6:.3f}"),
+        (f"Undershoot, {step_label(low, high)} in 1 ns (mV)", lambda c, x: f"{results[c, 'release', low, high, x][0] * 1e3:.1f}"),
+        ("Settling to within 10 mV after the release from 4 to 0.5 mA (us)",
+         lambda c, x: f"{results[c, 'release', 0.5e-3, 4e-3, x][3] * 1e6:.2f}"),
+        ("Overshoot after the release from 4 to 0.5 mA (mV)", lambda c, x: f"{results[c, 'release', 0.5e-3, 4e-3, x][2] * 1e3:.1f}"),
+        ("Settling to within 10 mV after the release from 4 mA to none (us)",
+         lambda c, x: f"{results[c, 'release', 0.0, 4e-3, x][3] * 1e6:.2f}"),
+        ("Overshoot after the release from 4 mA to none (mV)", lambda c, x: f"{results[c, 'release', 0.0, 4e-3, x][2] * 1e3:.1f}"),
+    ]
+    for title, cell in figures:
+        text += ["", f"### {title}", "", table(["domain capacitance"] + corners,
+                                                 [[capacitance_label(x)] + [cell(c, x) for c in corners] for x in DOMAIN_CAPACITANCES])]
+    return "\n".join(text) + "\n"
 
 
 def report(corners, results, transistors, runs, steps, temperatures):
@@ -330,7 +443,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=SIGNOFF_RUN / "model", help="the model bench's corner folders")
     parser.add_argument("--steps", type=Path, default=SIGNOFF_RUN / "step", help="the transistor step bench's corner folders")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sweeps")
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2)
+    parser.add_argument("--jobs", type=int, choices=range(1, 9), default=2, metavar="1..8")
     args = parser.parse_args(argv)
 
     corners = corner_names(args.runs)
@@ -340,13 +453,21 @@ def main(argv=None):
         if not (args.steps / corner / "step.dat").is_file():
             raise DataError(f"{args.steps / corner}: no transistor step record (step.dat) for {corner}")
         transistors[corner] = transistor_step(args.steps / corner)
+    references = {corner: bench_figures(args.runs / corner) for corner in corners}
     if not bench.OSDI.is_file():
         raise DataError(f"no compiled model at {bench.OSDI}: run make model")
 
     args.out.mkdir(parents=True, exist_ok=True)
-    results = run_all(jobs(corners, inputs, args.out.resolve()), args.jobs)
+    out = args.out.resolve()
+    # the model in the regulator's wiring, as the model bench runs it for its margin and step
+    cores = {}
+    for corner in corners:
+        (out / corner).mkdir(parents=True, exist_ok=True)
+        cores[corner] = bench.model_core(out / corner, read_model(args.runs / corner)[1])
+    results = run_all(jobs(corners, inputs, out, cores), args.jobs)
     temperatures = {corner: inputs[corner][2] for corner in corners}
     text = report(corners, results, transistors, args.runs, args.steps, temperatures)
+    text += "\n" + capacitance_report(corners, results, references)
     (args.out / "sweeps.md").write_text(text)
     print(text, end="")
 

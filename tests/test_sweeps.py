@@ -165,16 +165,16 @@ def write_steps(folder, rails):
 def test_transistor_step_takes_the_first_rail(tmp_path):
     time, step, vout = rail_step()
     _, _, deeper = rail_step(droop=0.2, kick=0.15)
-    write_steps(tmp_path, (vout, deeper, deeper, deeper))
+    write_steps(tmp_path, (vout,) + (deeper,) * (sweeps.STEP_RAILS - 1))
     assert sweeps.transistor_step(tmp_path)[0] == pytest.approx(0.1, abs=5e-4)
-    write_steps(tmp_path, (deeper, vout, vout, vout))
+    write_steps(tmp_path, (deeper,) + (vout,) * (sweeps.STEP_RAILS - 1))
     assert sweeps.transistor_step(tmp_path)[0] == pytest.approx(0.2, abs=5e-4)
 
 
 def test_transistor_step_of_another_bench_fails(tmp_path):
     _, _, vout = rail_step()
     write_steps(tmp_path, (vout, vout))
-    with pytest.raises(DataError, match="expected 10 columns, found 6"):
+    with pytest.raises(DataError, match=f"expected {2 * (1 + sweeps.STEP_RAILS)} columns, found 6"):
         sweeps.transistor_step(tmp_path)
 
 
@@ -190,9 +190,11 @@ def test_model_card_is_read():
 @pytest.mark.parametrize(
     "edit, message",
     [
-        (lambda text: text.replace("gm1=0.000206842473", "gm1=abc"), "not a parameter"),
+        (lambda text: text.replace("gm1=0.000112855857", "gm1=abc"), "not a parameter"),
         (lambda text: text.replace(" cr=2.0198495e-10", ""), "leaves out cr"),
         (lambda text: text.replace("gin=", "gin "), "not a parameter"),
+        (lambda text: text.replace(" czero=1.91296177e-11", ""), "leaves out czero"),
+        (lambda text: text.replace(" vgate0=0.997570984", ""), "leaves out vgate0"),
         (lambda text: text + text.splitlines()[1] + "\n", "exactly one card"),
         (lambda text: text.replace("khoquietrail_fit", "other"), "exactly one card"),
         (lambda text: "", "exactly one card"),
@@ -308,3 +310,97 @@ def test_sweep_runs_at_the_recorded_temperature(tmp_path, name, temp):
     for deck in (tmp_path / "step" / "sweep_step.sp", tmp_path / "tone" / "sweep_rejection.sp"):
         assert f".temp {temp:g}" in deck.read_text().splitlines()
         assert f"Doing analysis at TEMP = {temp:.6f}" in deck.with_suffix(".log").read_text()
+
+
+# against domain capacitance
+
+def test_capacitances_of_the_sweep():
+    assert sweeps.DOMAIN_CAPACITANCES == (0.0, 0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9)
+    assert bench.MARGIN_DOMAIN in sweeps.DOMAIN_CAPACITANCES
+    assert sweeps.SPECIFIED_STEP in sweeps.RELEASE_STEPS and (0.0, 4e-3) in sweeps.RELEASE_STEPS
+
+
+def test_settled_rail():
+    time = np.linspace(0, 60e-6, 60001)
+    assert sweeps.settled(time, 1.0 + 0.05 * np.exp(-time / 2e-6))
+    assert not sweeps.settled(time, 1.0 + 0.05 * np.exp(-time / 40e-6))
+    assert not sweeps.settled(time, 1.0 - 2e-3 * (time > 58e-6))
+
+
+def test_jobs_hold_the_capacitance_sweep(tmp_path):
+    inputs = {corner: (tmp_path / "model.spice", 1.8, 27.0, None, None) for corner in ("tt", "ss_cold")}
+    plain = sweeps.jobs(["tt", "ss_cold"], {c: (*inputs[c][:3], np.array([0, 2e-6]), np.array([4e-3, 4e-3])) for c in inputs}, tmp_path)
+    cores = {corner: tmp_path / f"{corner}.spice" for corner in inputs}
+    full = sweeps.jobs(["tt", "ss_cold"], {c: (*inputs[c][:3], np.array([0, 2e-6]), np.array([4e-3, 4e-3])) for c in inputs},
+                       tmp_path, cores)
+    added = [key for key, _, _ in full if key not in {k for k, _, _ in plain}]
+    count = len(sweeps.DOMAIN_CAPACITANCES) * (len(sweeps.MARGIN_LOADS) + len(sweeps.RELEASE_STEPS))
+    assert len(added) == 2 * count
+    assert ("tt", "margin", 0.0, 1e-9) in added and ("ss_cold", "release", 0.0, 4e-3, 20e-9) in added
+    # each run in a folder of its own
+    folders = [arguments[0] for key, _, arguments in full if key in added]
+    assert len(set(folders)) == len(folders)
+
+
+def fake_results(corners, margin=lambda capacitance: 60.0 - capacitance * 1e9, undershoot=0.1):
+    results = {}
+    for corner in corners:
+        for capacitance in sweeps.DOMAIN_CAPACITANCES:
+            for load in sweeps.MARGIN_LOADS:
+                results[corner, "margin", load, capacitance] = (margin(capacitance) + load * 1e3, 0.5e6 / (1 + capacitance * 1e9))
+            for low, high in sweeps.RELEASE_STEPS:
+                results[corner, "release", low, high, capacitance] = (undershoot - capacitance * 1e6, 0.5e-6, 0.09, 1e-6 + capacitance * 1e3)
+    return results
+
+
+def test_capacitance_report_of_known_figures():
+    results = fake_results(["tt", "ff_hot"])
+    text = sweeps.capacitance_report(["tt", "ff_hot"], results, {"tt": (59.0, 0.1), "ff_hot": (59.0, 0.1)})
+    assert "| 1 nF | 59.0 | 59.0 |" in text
+    assert "| 20 nF | 40.0 | 40.0 |" in text
+    # unity-gain frequency in MHz, undershoot in mV, settling in us
+    assert "| 1 nF | 0.250 | 0.250 |" in text
+    assert "| 0 nF | 100.0 | 100.0 |" in text
+    assert "| 20 nF | 21.00 | 21.00 |" in text
+
+
+@pytest.mark.parametrize("reference", [(59.1, 0.1), (59.0, 0.1002), (-59.0, 0.1), (59.0, -0.1)])
+def test_capacitance_report_off_the_model_bench_fails(reference):
+    results = fake_results(["tt"])
+    with pytest.raises(DataError, match="model bench"):
+        sweeps.capacitance_report(["tt"], results, {"tt": reference})
+
+
+def test_release_that_never_settles_fails(tmp_path, monkeypatch):
+    def drifting(folder, core, vdd, temp, low, high, capacitance, width, stop):
+        time = np.arange(0, stop, 1e-9)
+        drive = 1.8 * ((time > 2e-6) & (time < 2e-6 + width))
+        return time, drive, 1.0 + time * 1e3
+
+    monkeypatch.setattr(bench, "step_run", drifting)
+    with pytest.raises(DataError, match="has not settled"):
+        sweeps.release_run(tmp_path, tmp_path / "core.spice", 1.8, 27.0, 0.5e-3, 4e-3, 1e-9)
+
+
+def test_bench_figures_need_the_model_bench_records(tmp_path):
+    with pytest.raises(DataError):
+        sweeps.bench_figures(tmp_path)
+
+
+def test_capacitance_sweep_of_the_model_agrees_with_its_bench(tmp_path):
+    if not bench.OSDI.is_file():
+        pytest.fail(f"no compiled model at {bench.OSDI}: run make model")
+    _, params = sweeps.read_model(CARD.parent)
+    core = bench.model_core(tmp_path, params)
+    margin, unity = sweeps.margin_run(tmp_path / "margin", core, 1.8, 27.0, bench.MARGIN_DOMAIN, 0.0)
+    reference = bench.margin(*bench.loop_gain(tmp_path / "reference", core, 1.8, 27.0, bench.MARGIN_DOMAIN))
+    assert (margin, unity) == pytest.approx(reference)
+    # more domain capacitance lowers the follower's pole and the margin with it
+    assert sweeps.margin_run(tmp_path / "heavy", core, 1.8, 27.0, 10e-9, 0.0)[0] < margin - 10
+    undershoot, _, overshoot, settling = sweeps.release_run(tmp_path / "release", core, 1.8, 27.0, 0.5e-3, 4e-3, 0.0)
+    step = bench.step_run(tmp_path / "step", core, 1.8, 27.0, 0.5e-3, 4e-3)
+    assert undershoot == pytest.approx(bench.undershoot(*step), abs=sweeps.UNDERSHOOT_AGREEMENT)
+    assert 0 < settling < 3e-6 and overshoot > 0.05
+    for folder in ("margin", "release"):
+        deck = next((tmp_path / folder).glob("*.sp"))
+        assert ".temp 27" in deck.read_text().splitlines()

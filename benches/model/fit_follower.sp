@@ -15,7 +15,7 @@ set num_threads=1
 set numdgt=12
 option reltol=1e-6 vntol=1e-10
 dc Vforce 0.85 1.6 2.5m
-wrdata fit_follower.txt i(Vforce) i(Vsupply)
+wrdata fit_follower.txt i(Vforce) i(Vsupply) v(xcore.gate)
 .endc
 
 .end

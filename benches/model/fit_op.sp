@@ -1,4 +1,4 @@
-khoquietrail model fit, closed-loop operating points of the core over load
+khoquietrail model fit, closed-loop operating points of the core and GATE over load
 
 .include ${circuit}
 .temp ${temp}
@@ -15,7 +15,7 @@ set num_threads=1
 set numdgt=12
 option reltol=1e-6 vntol=1e-10
 dc Iload 0 4.5m 0.5m
-wrdata fit_op.txt v(vout) i(Vsupply)
+wrdata fit_op.txt v(vout) i(Vsupply) v(xcore.gate)
 .endc
 
 .end

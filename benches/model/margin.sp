@@ -1,0 +1,32 @@
+khoquietrail model bench, loop gain opened at FB with a domain capacitance, on transistors or on the model
+
+* circuit defines core and bypass, as transistors or as the fitted model
+.include ${circuit}
+.temp ${temp}
+
+* khoquietrail's own wiring (ip/khoquietrail.spice), with a series source at the core's fb pin
+Vsupply supply 0 ${vdd}
+Rsupply supply vdd 0.5
+Vreference reference 0 1.0
+Rreference reference vref 10k
+Xcore vdd 0 vref fb vcore core
+Xbypass rail 0 bypass
+Rrail vcore rail 0.2
+Crail vcore 0 0.3p
+Rsense rail sense 5
+Csense sense 0 50f
+Vinject fb sense dc 0 ac 1
+
+* the domain's capacitance, ideal, and the load
+Cdomain rail 0 ${cdomain}
+Iload rail 0 ${load}
+
+.control
+${osdi}
+set num_threads=1
+set numdgt=12
+ac dec 40 100 300meg
+wrdata margin.txt v(fb) v(sense) v(xcore.gate) v(vcore)
+.endc
+
+.end

@@ -89,51 +89,63 @@ The follower pole with no load and 200 pF of domain capacitance falls under its 
 
 ## Model
 
-model/khoquietrail.va is a Verilog-A macromodel of the regulator with the core's ports (VDD, VSS, VREF, FB, VOUT), compiled with OpenVAF by `make model` into build/model. It is continuous-time only. Its parts are these.
+model/khoquietrail.va is a Verilog-A macromodel of the regulator, compiled with OpenVAF by `make model` into build/model. Its ports are the core's (VDD, VSS, VREF, FB, VOUT) and a sixth, GATE, the follower's gate, which an instance may leave unconnected: ngspice then keeps it as an inner node, so that `Nregulator vdd 0 vref vout vout khoquietrail_fit` still reads as before. The fit's decks connect it, so that the model's gate is probed and driven by the same name as the core's (xcore.gate). It is continuous-time only. Its parts are these.
 
 | Part | Equation | Parameters |
 |---|---|---|
-| OTA output into GATE, from VDD | i = s itail tanh(gm1 (VREF - FB - vos) / (s itail)) | gm1, itail, vos |
-| OTA output conductance, and injection from VDD | go from GATE to VSS, gin from VDD to GATE | go, gin |
-| Gate capacitances | cc from GATE to VSS, cgd5 to VDD, cgs5 to VOUT | cc, cgd5, cgs5 |
-| Follower, from VDD to VOUT | i5 = is5 F² (1 + lambda5 (VDD - VOUT)) / (1 + 2 UT theta5 F), with F = ln(1 + exp((vp - VOUT) / 2 UT)) and vp = (GATE - vt5) / n5 | is5, n5, vt5, lambda5, theta5 |
+| OTA output into GATE, from VDD | i = s itail tanh(gm1 (VREF - FB - vos) / (s itail)) / (1 + jf / fm): the second pole (the mirror's) at fm, with the VDD current through it too | gm1, itail, vos, fm |
+| OTA input | cin from VREF to FB (the pair's gate capacitance, in series through the tail) | cin |
+| OTA output conductance and injection from VDD, about the operating point of the fit | go (GATE - vgate0) from GATE to VSS, gin ((VDD - GATE) - (vdd0 - vgate0)) from VDD to GATE | go, gin, vgate0 |
+| Compensation | cc from GATE to VSS; rz from GATE to an inner node, czero from there to VSS | cc, czero, rz |
+| Follower's capacitances | cgd5 from GATE to VDD, cgs5 from GATE to VOUT, cout from VOUT to VSS (the core's own) | cgd5, cgs5, cout |
+| Follower, from VDD to VOUT | i5 = is5 F² exp(lambda5 (VDD - VOUT - (vdd0 - vout0))) / (1 + 2 UT theta5 F), with F = ln(1 + exp((vp - VOUT) / 2 UT)) and vp = (GATE - vt5) / n5 | is5, n5, vt5, lambda5, theta5 |
 | Bleeder, from VOUT to VSS | (s ib + gb (VOUT - vout0)) tanh(VOUT / 0.1 V) | ib, gb |
 | Bias line | s = 1 + kvb (VDD - vdd0) scales the tail, the bleeder and the generator's own current ibias | kvb, ibias |
 | Bypass array | cr from VOUT to VSS | cr |
 
-gm5 is the follower's slope against GATE, gmb5 = (n5 - 1) gm5, and gds5 = lambda5 is5 F² / (1 + 2 UT theta5 F).
+gm5 is the follower's slope against GATE, gmb5 = (n5 - 1) gm5, and gds5 = lambda5 i5. vdd0, vout0 and vgate0 are VDD, VOUT and GATE at 4 mA in the fit, where the OTA sources no current.
 
-The model bench (benches/model.py, decks in benches/model/, fit in model/fit.py) is a command bench on the core and the bypass array, so that in the regulator's configuration it fits the extracted core. At each corner it simulates the core alone and takes every parameter from its terminals:
+The model bench (benches/model.py, decks in benches/model/, fit in model/fit.py) is a command bench on the core and the bypass array, so that in the regulator's configuration it fits the extracted core. At each corner it simulates the core alone and takes every parameter from its terminals and from GATE, which is labelled in the drawn core. GATE is probed as v(xcore.gate), and the gate's admittance is measured by a current that the deck injects into the node xcore_gate_L.gate by its hierarchical name. No record of the fit holds a point from 30 to 300 kHz (fit.PREDICTED), so the 100 kHz rejection that model_agreement compares is a prediction.
 
 | Record | Loop | Parameters |
 |---|---|---|
-| closed-loop VOUT and VDD current at no load and 4 mA | closed | vos, ibias, vout0 |
-| current into a forced VOUT from 0.85 to 1.6 V | opened, FB held | is5, vp, theta5; ib and gb above 1.45 V, net of the fitted follower current |
+| closed-loop VOUT, VDD current and GATE from no load to 4.5 mA | closed | vos, ibias, vout0, vgate0; GATE's level against the follower's vp, counted in steps of 10 mV, gives vt5 and, with the records below, n5 |
+| current into a forced VOUT from 0.85 to 1.6 V, with GATE | opened, FB held | is5, vp, theta5 up to 5.5 mA; ib and gb above 1.45 V, net of the fitted follower current; GATE's held level |
 | bleeder current against VDD, follower off | opened, FB held | kvb |
-| VOUT over a series source at FB, VOUT over VDD, VDD current, 10 Hz to 3 MHz, no load and 4 mA | opened at FB | gm1, go, gin, cgd5, n5, lambda5, with the follower's curve again |
-| output admittance, 3 to 30 MHz | opened, FB held | cgs5, all of the core's own capacitance on VOUT |
+| VOUT, GATE and VDD current over a series source at FB, and the current into VREF, no load and 4 mA, 10 Hz (1 kHz for the current) to 3 MHz | opened at FB | gm1, fm (which shows above 1 MHz and is held above it), cin |
+| VOUT and GATE over VDD, no load and 4 mA, 10 Hz to 10 MHz | opened, FB held | gin, go, cgd5, lambda5 |
+| GATE and VOUT over a current into GATE, no load and 4 mA, 10 Hz to 10 MHz | opened, FB held | the gate's admittance in siemens: cc, czero, rz, go + gin; n5 |
+| current into a forced VOUT, and GATE, no load and 4 mA, 1 kHz to 30 MHz | opened, FB held | cgs5, cout, the follower's output conductance |
 | rise of VOUT after FB steps down by 0.3 V | opened | itail, scaled until the model's own rise agrees within 0.5 % |
 | admittance of the bypass array | | cr |
 
-GATE is an inner node, so the terminals give its admittances only up to one common scale. The fit takes that scale from the design's Cc (cc = 34.5 pF) and puts the follower's threshold vt5 at zero, which changes no terminal quantity. Fitting GATE's response as well, so that both scales are measured, is not built yet (`signoff/pending`, model-scale). The fit is tested on a synthetic core, the model itself with known parameters run through the same decks at -10, 27 and 85 C, which it recovers within 0.4 % (cgs5 within 3 %) at each, and on missing and garbled records and missing temperatures (tests/test_model_fit.py).
+Every small-signal parameter is fitted together, by least squares on the log magnitude and phase of every record, with the follower's curve and GATE's level, from nine starts that split the gate's capacitance between cc and czero and place the zero in different ways; each start's gm1 and total capacitance are read from the records (the VDD current over FB less the VOUT node's current, and GATE over FB), so no parameter rests on a start value or a convention, and the former convention cc = 34.5 pF is gone. The fit is tested on a synthetic core, the model itself with known parameters run through the same decks, whose gm1, itail, cc and czero are 1.3 times the model's defaults, at -10, 27 and 85 C, and at 1 / 1.3 times at 27 C: it recovers every parameter within 0.5 % (vos within 0.1 uV). It is also tested on records with GATE left out or dead, on missing and garbled records, and on missing temperatures (tests/test_model_fit.py).
 
-The bench then runs the regulator as transistors and as the model, with VDD through 0.5 Ohm, VREF through 10 kOhm and an ideal 4 mA load, and prints the supply rejection of both from 1 kHz to 10 MHz (psrr_compare.txt in its run folder, dashed in the rejection plot). For model_rejection_10k it records the current that the clocked domain and the load sink draw from a stiff 1.0 V rail over one 2 us pattern period at 5 MHz, in a transistor run at that corner, and repeats it under the model with a 50 mV, 10 kHz tone on VDD for 210 us. Every deck that the bench writes runs at the corner's temperature, the model's own decks included, and a run whose log shows an analysis at another temperature fails. The figures below are from run S.
+The bench then compares the model with the transistors on three figures, each from runs of the same deck on the transistors and on the model, in the regulator's own wiring (ip/khoquietrail.spice, or its copy with a series source at FB): supply rejection at 4 mA with VDD through 0.5 Ohm and VREF through 10 kOhm, 1 kHz to 10 MHz (psrr_compare.txt in its run folder); the phase margin with no load and 1 nF of ideal domain capacitance (pm_1n_model_deg, pm_1n_transistors_deg, and pm_1n_error_deg, their difference as a magnitude); and the undershoot of a 0.5 to 4 mA step with 1 ns edges from an ideal current source, with no domain capacitance (undershoot_model_mv, undershoot_transistors_mv, undershoot_error_mv, a magnitude). No record of the fit holds any of them. The comparisons are tested on loop gains and steps of known answer, where a factor of 2 in the loop gain or the rail, or a swapped sign, must show (tests/test_model_fit.py). For model_rejection_10k it records the current that the clocked domain and the load sink draw from a stiff 1.0 V rail over one 2 us pattern period at 5 MHz, in a transistor run at that corner, and repeats it under the model with a 50 mV, 10 kHz tone on VDD for 210 us. Every deck that the bench writes runs at the corner's temperature, the model's own decks included, and a run whose log shows an analysis at another temperature fails.
+
+The figures below are from the core's schematic with the compensation of Rz and split Cc (schematic, signoff sim at tt, ss_cold, ff_hot and ff_hot_high: `signoff sim` of the model bench on a copy of the configuration without the core's layout key, one corner each).
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_high |
 |---|---|---|---|---|
-| gm1, itail | 206.5 uS, 23.1 uA | 191.1 uS, 18.6 uA | 221.2 uS, 29.9 uA | 180.1 uS, 22.8 uA |
-| gin, go | 746, -66 nS | 772, -158 nS | 727, 100 nS | 610, -61 nS |
-| n5, ib, cr | 1.17, 185 uA, 202 pF | 1.31, 152 uA, 226 pF | 1.04, 233 uA, 179 pF | 1.32, 173 uA, 226 pF |
-| supply rejection at 10 kHz, transistors and model | 47.79, 47.80 dB | 46.77, 46.82 dB | 48.64, 48.62 dB | 47.97, 47.94 dB |
-| supply rejection at 100 kHz, transistors and model | 37.54, 37.79 dB | 36.13, 36.36 dB | 38.85, 39.19 dB | 35.50, 35.75 dB |
-| supply rejection at 1 MHz, transistors and model | 21.09, 22.57 dB | 20.93, 22.22 dB | 21.38, 23.06 dB | 20.44, 21.89 dB |
-| rejection at 10 kHz under the clocked domain, model | 46.20 dB | 45.01 dB | 47.03 dB | 46.18 dB |
+| gm1, itail, fm | 112.9 uS, 11.0 uA, 4.00 MHz | 103.2 uS, 8.9 uA, 4.24 MHz | 121.5 uS, 14.2 uA, 3.81 MHz | 94.3 uS, 10.5 uA, 3.30 MHz |
+| cc, czero, rz | 15.3 pF, 19.1 pF, 12.5 kOhm | 17.2 pF, 21.5 pF, 14.7 kOhm | 13.3 pF, 17.0 pF, 10.1 kOhm | 17.1 pF, 21.5 pF, 14.7 kOhm |
+| gin, go, cin | 433, 10 nS, 1.39 pF | 433, 0 nS, 1.40 pF | 424, 88 nS, 1.39 pF | 346, 82 nS, 1.35 pF |
+| n5, lambda5, ib, cr | 1.058, 1.23 /V, 208 uA, 202 pF | 1.066, 1.35 /V, 172 uA, 226 pF | 1.043, 1.07 /V, 262 uA, 179 pF | 1.046, 1.06 /V, 195 uA, 226 pF |
+| supply rejection at 10 kHz, transistors and model | 46.62, 46.49 dB | 45.59, 45.49 dB | 47.53, 47.40 dB | 46.26, 46.09 dB |
+| supply rejection at 100 kHz, transistors and model (predicted) | 33.82, 33.56 dB | 32.40, 32.00 dB | 35.23, 35.25 dB | 31.70, 31.63 dB |
+| model_agreement (psrr_100k_error_db) | 0.25 dB | 0.40 dB | 0.02 dB | 0.07 dB |
+| supply rejection at 1 MHz, transistors and model | 22.13, 21.89 dB | 22.02, 21.63 dB | 22.15, 22.09 dB | 21.42, 21.37 dB |
+| phase margin, no load, 1 nF, model and transistors | 68.69, 68.12 deg | 73.70, 73.11 deg | 62.80, 62.52 deg | 70.90, 69.55 deg |
+| pm_1n_error_deg | 0.57 deg | 0.59 deg | 0.28 deg | 1.35 deg |
+| undershoot, 0.5 to 4 mA, model and transistors | 97.99, 97.96 mV | 90.29, 90.30 mV | 110.21, 110.14 mV | 113.09, 112.85 mV |
+| undershoot_error_mv | 0.03 mV | 0.01 mV | 0.07 mV | 0.24 mV |
+| model_rejection_10k, under the clocked domain | 44.41 dB | 43.16 dB | 45.61 dB | 44.06 dB |
 
-The fit puts nearly all of the gate's conductance on gin (go within 0.16 uS of zero, and negative where gds1 injects a little more than gds2 loads), as the design review's finding R2 expects of a mirror whose diode follows VDD. At tt the model's rejection under the domain, 46.20 dB, lies 0.77 dB under the transistors' main_rejection_10k of 46.97 dB, as the clocked load lowers both below their small-signal 47.8 dB.
+The fitted cc, czero and rz lie within 8 % of the drawn 14.5 pF, 20 pF and 11.7 kOhm at tt and move with the corners' MIM and res_high_po spreads, and itail lies near the 11.5 uA tail, although no design value enters the fit. Within the fit's bands the loop and GATE records agree within 0.6 dB and 6 deg from 10 kHz to 3 MHz at every corner, and within 0.2 dB below 10 kHz at tt and ss_cold. At ff_hot and ff_hot_high the gate's conductance with no load is some 30 % above that at 4 mA (the OTA's output conductance falls as the gate rises), which one go cannot follow, so below 10 kHz the loop records there are off by up to 1.4 dB and 4 deg. The largest misfit is the supply's injection into GATE above 300 kHz (up to 2.8 dB and 16 deg near 1 to 3 MHz), where the transistors' injection rises and turns with the mirror's node and the model has only gin and cgd5; it lies under the follower's own drain path there, so the rejection at 1 MHz still agrees within 0.4 dB. The model's follower is 4 to 9 % stiffer at no load (gss, the EKV curve cannot match the native device's slope at both 0.2 and 4 mA) than the transistors', which is most of why its margin with 1 nF runs 0.3 to 1.4 deg high. The OTA's phase above 3 MHz (the pair's own feedthrough) and the current limit are outside the model.
 
-The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. The sign-off rebuilds and extracts that core and reruns the model bench: gin rises to 9.9 to 17.0 uS and model_rejection_10k falls to 22.18, 20.64, 23.87 and 23.21 dB at tt, ss_cold, ff_hot and ff_hot_high (run S), so the fault is caught at every corner.
+The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. On the schematic, in a scratch copy of the repository with the patch applied (schematic, signoff sim at tt and ss_cold), the refitted model has gin of 7.7 and 6.5 uS and model_rejection_10k falls to 22.77 and 20.93 dB, so the fault is caught; model_agreement still holds there (0.49 and 0.53 dB).
 
-The model's long records, rejection under the clocked domain from 1 kHz to 1 MHz and load steps of several sizes at every corner, are `make sweeps` (doc/sweeps.rst).
+The model's long records, rejection under the clocked domain from 1 kHz to 1 MHz, load steps of several sizes, and phase margin, unity-gain frequency, undershoot and settling after the release against domain capacitance from 0 to 20 nF at every corner, are `make sweeps` (doc/sweeps.rst).
 
 ## Layout
 
