@@ -598,3 +598,21 @@ release holds up to 1 nF (2.18 us at ff_hot_high with 1 nF, 2.97 us with 1.5
 nF), so the supported domain capacitance is 0 to 1 nF. The margin is held to
 50 degrees with 2 nF by a row of its own, and the step and start-up benches
 run with 1 nF as the largest domain capacitance.
+
+Model bench stopped by the mirror fault
+---------------------------------------
+
+With the mirror fault planted, the model bench stopped at ff_hot and
+ff_hot_high instead of printing a failing figure, so the fault was not caught
+there (whole sign-off run in a clean clone). The fit's tail came out near 81 uA
+against the core's 14 uA, because the faulted core's rise is no longer set by
+its tail alone, and the generator's current, the residue of VDD's current after
+the tail, the load and the bleeder, came out negative. The card then refused
+to load. Once it loaded, the tail's plain scaling by the ratio of the rises
+was still 1.6 to 1.8 % off after six rounds, since the model's rise grows far
+more slowly than its tail there. ibias now takes any sign, and after six
+rounds of scaling a secant step on the logarithms of the last two rounds
+takes over, for up to twelve rounds. The fault now gives 22.56 and 21.74 dB at
+ff_hot and ff_hot_high (model bench on a patched copy, extracted core). The
+unfaulted fits meet the core's rise within the six rounds of scaling, so
+their figures are unchanged.

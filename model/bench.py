@@ -25,8 +25,10 @@ OSDI = ROOT / "build" / "model" / "khoquietrail.osdi"
 SLEW_STEP = 0.3
 SLEW_LEVELS = (0.05, 0.25)
 SLEW_START = 0.5e-6
-SLEW_ROUNDS = 6
+SLEW_ROUNDS = 12
 SLEW_AGREEMENT = 0.005
+# rounds of plain scaling before the secant takes over; a rise that grows slower than the tail needs the secant
+SLEW_SCALED = 6
 # window of the level before a load edge, as in benches/step.py
 LEVEL_WINDOW = 0.5e-6
 
@@ -226,6 +228,28 @@ def read_bypass(folder):
     return value
 
 
+def next_tail(tried, slew, secant=False):
+    """The tail for the next round, from (itail, rise) of the rounds so far and the core's rise.
+
+    Plain scaling by the ratio of the rises, or with `secant` a secant step on
+    the logarithms of the last two rounds, held within a factor of 2.
+    """
+    tail, rise = tried[-1]
+    if tail <= 0 or rise <= 0 or slew <= 0:
+        raise DataError("tail fit: a tail or a rise that is not positive")
+    scaled = tail * slew / rise
+    if not secant or len(tried) < 2:
+        return scaled
+    (tail0, rise0), (tail1, rise1) = tried[-2], tried[-1]
+    if rise0 <= 0 or tail0 <= 0 or math.isclose(rise0, rise1, rel_tol=1e-9) or math.isclose(tail0, tail1, rel_tol=1e-9):
+        return scaled
+    slope = math.log(rise1 / rise0) / math.log(tail1 / tail0)
+    if slope <= 0:
+        return scaled
+    step = math.log(slew / rise1) / slope
+    return tail1 * math.exp(max(-math.log(2), min(math.log(2), step)))
+
+
 def read_slew(folder):
     """Rise of the output after FB steps down, from its level before the step."""
     time, (signal,) = wrdata.read(Path(folder) / "fit_slew.txt", 1)
@@ -304,14 +328,16 @@ def fit_records(folder, vdd, temp, fields):
     params.update(cr=cr, vos=0.0, ibias=0.0)
     model_folder = folder / "slew_model"
     model_folder.mkdir(exist_ok=True)
-    for _ in range(SLEW_ROUNDS):
+    tried = []
+    for round in range(SLEW_ROUNDS):
         params["vos"], params["ibias"] = fit.closed_loop(params, points, vdd, ut)
         core = model_core(model_folder, params)
         simulate("fit_slew.sp", model_folder, dict(fields, circuit=str(core)), temp)
         model_slew = read_slew(model_folder)
         if abs(slew / model_slew - 1) < SLEW_AGREEMENT:
             break
-        params["itail"] *= slew / model_slew
+        tried.append((params["itail"], model_slew))
+        params["itail"] = next_tail(tried, slew, secant=round >= SLEW_SCALED)
     else:
         raise DataError(f"tail fit: the model's rise stays {model_slew / slew - 1:+.1%} off the core's after {SLEW_ROUNDS} rounds")
 

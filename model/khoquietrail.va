@@ -43,7 +43,9 @@ module khoquietrail(VDD, VSS, VREF, FB, VOUT, GATE);
     // bleeder and bias
     parameter real ib = 210e-6 from [0:inf);
     parameter real gb = 1e-6 from [0:inf);
-    parameter real ibias = 25e-6 from [0:inf);
+    // the rest of VDD's current at the fit's operating point, the generator's own in a working core;
+    // a fit that misjudges the tail leaves it negative, and the card must still load
+    parameter real ibias = 25e-6;
     parameter real kvb = 0;
 
     // bypass array

@@ -541,3 +541,39 @@ def test_missing_temperature_fails(environment):
 def test_missing_header_fails(tmp_path):
     with pytest.raises(DataError, match="no such header"):
         bench.corner_temperature({"SIGNOFF_HEADER": str(tmp_path / "none.spice"), "SIGNOFF_TEMP": "27"})
+
+
+def test_tail_scaling_follows_the_ratio_of_rises():
+    assert bench.next_tail([(10e-6, 2.0)], 3.0) == pytest.approx(15e-6)
+    assert bench.next_tail([(10e-6, 3.0)], 2.0) == pytest.approx(10e-6 * 2 / 3)
+
+
+def test_tail_secant_meets_a_rise_that_grows_slower_than_the_tail():
+    def rise(tail):
+        return 1e6 * tail ** 0.1
+
+    target = rise(40e-6)
+    tried = [(10e-6, rise(10e-6))]
+    for round in range(12):
+        tail = bench.next_tail(tried, target, secant=round >= 2)
+        tried.append((tail, rise(tail)))
+    assert tried[-1][0] == pytest.approx(40e-6, rel=1e-3)
+
+    # plain scaling alone is still far short after as many rounds
+    tail = 10e-6
+    for _ in range(12):
+        tail = bench.next_tail([(tail, rise(tail))], target)
+    assert tail < 0.95 * 40e-6
+
+
+def test_tail_secant_step_is_held_within_a_factor_of_two():
+    tried = [(10e-6, 1.0), (11e-6, 1.0001)]
+    assert bench.next_tail(tried, 100.0, secant=True) == pytest.approx(22e-6)
+    assert bench.next_tail(tried, 0.01, secant=True) == pytest.approx(5.5e-6)
+
+
+def test_tail_from_a_rise_that_is_not_positive_fails():
+    with pytest.raises(DataError):
+        bench.next_tail([(10e-6, 0.0)], 1.0)
+    with pytest.raises(DataError):
+        bench.next_tail([(10e-6, 1.0)], -1.0)
