@@ -3,42 +3,47 @@ khoquietrail datasheet
 
 khoquietrail is a linear regulator for SKY130 that supplies a 1.0 V rail to a
 clocked logic domain on the same die from the 1.8 V chip supply. While the
-domain switches, a 10 kHz tone on the supply reaches the rail 46.97 dB lower
+domain switches, a 10 kHz tone on the supply reaches the rail 45.20 dB lower
 at tt.
 
 The pass device is a native NMOS source follower (nfet_03v3_nvt, W = 500 um,
 L = 0.5 um). Its gate is held to ground by the compensation capacitor Cc
-(34.5 pF), so supply ripple reaches the rail only through the drain
-conductance of the follower and through the error amplifier. A
+(34.5 pF in all), so supply ripple reaches the rail only through the drain
+conductance of the follower and through the error amplifier. Cc is split in
+two. Eight of its 19 MIM units (14.5 pF) sit directly on the gate and hold it
+against the follower's gate-drain capacitance at high frequency. The other
+eleven (20 pF, node CZ) sit behind Rz, 11.7 kOhm of res_high_po, whose zero
+near 0.7 MHz keeps the phase margin with domain capacitance on the rail. A
 five-transistor OTA compares VREF with the rail, sensed at the bypass array
 through FB, and drives the follower gate. The loop has unity feedback, so the
 rail equals VREF less the offset of the OTA, which is not trimmed. A
-beta-multiplier generator on res_high_po sets the OTA tail current (near
-23 uA at tt) and a bleeder at the rail (near 190 uA at tt), which keeps the
-follower pole above the unity-gain frequency of the loop with no external
-load. Its start-up circuit senses a quarter-unit copy of the running current
-and is off once the generator runs.
+beta-multiplier generator on res_high_po sets the OTA tail current, one unit
+sink (near 11.5 uA at tt), and a bleeder of 18 unit sinks at the rail (near
+210 uA at tt), which keeps the follower pole above the unity-gain frequency
+of the loop with no external load. Its start-up circuit senses a quarter-unit
+copy of the running current and is off once the generator runs.
 
 The IP consists of the core, which is a drawn cell containing the bias
-generator, the OTA, the follower and Cc, and of the bypass array CR, 200 pF of
-cap_mim_m3_1 in 110 units of 30 um. The bypass array is delivered as a netlist
-only and must be drawn at the rail, beside the domain it supplies.
+generator, the OTA, the follower, Cc and Rz, and of the bypass array CR,
+200 pF of cap_mim_m3_1 in 110 units of 30 um. The bypass array is delivered as
+a netlist only and must be drawn at the rail, beside the domain it supplies.
 
 Block diagram
 -------------
 
 ::
 
-    VDD --+----------------+---------------------------+
-          |                |                           | drain
-      +---+----+       +---+-----+   GATE        +-----+------+
-      | bias   |  VBN  | ota     |------+------->| follower   |  VCORE   RWRAIL
-      | beta   |------>| 5T      |      |        | M5 native  |---------/\/\---+------> VOUT
-      | mult.  |       |         |     === Cc    | + bleeder  |                |
-      +---+----+       +-+-----+-+      | 34.5p  +-----+------+               === CR 200p (bypass)
-          |       VREF --+     | FB     |              |                       |
-          |                    +--------|--------------|------ sense ----------+
-    VSS --+-----------------------------+--------------+-----------------------+------
+    VDD --+----------------+----------------------------------+
+          |                |                                  | drain
+      +---+----+       +---+-----+   GATE               +-----+------+
+      | bias   |  VBN  | ota     |------+-------+------>| follower   |  VCORE   RWRAIL
+      | beta   |------>| 5T      |      |       |       | M5 native  |---------/\/\---+------> VOUT
+      | mult.  |       |         |      |       Rz      | + bleeder  |                |
+      +---+----+       +-+-----+-+      |       | 11.7k +-----+------+               === CR 200p (bypass)
+          |       VREF --+     | FB    === Cc  === Cz         |                       |
+          |                    |        | 14.5p | 20p         |                       |
+          |                    +--------|-------|-------------|------ sense ----------+
+    VSS --+-----------------------------+-------+-------------+-----------------------+------
 
 Pins
 ----
@@ -59,33 +64,34 @@ build/gds/core.gds.
    * - VDD
      - supply
      - 1.7 to 1.95 V
-     - 232.3 um, 4 um
+     - 234.9 um, 4 um
      - Chip supply. It carries the load current through the follower drain.
    * - VSS
      - ground
      - 0 V
-     - 219.0 um, 3 um
+     - 221.6 um, 3 um
      - Substrate, and the bottom plates of Cc and CR.
    * - VREF
      - input
      - 1.00 V
-     - 212.2 um, 0.6 um
+     - 214.8 um, 0.6 um
      - Quiet reference through at most 10 kOhm. It drives a gate of the OTA
        input pair and draws no DC current.
    * - VOUT
      - output
      - 1.00 V
-     - 250.9 um, 14.9 um
+     - 253.5 um, 14.9 um
      - Follower source, strapped to the bypass array and the domain. The pin
        lies over the follower.
    * - FB
      - input
      - 1.00 V
-     - 213.6 um, 0.6 um
+     - 216.2 um, 0.6 um
      - Rail sense, taken from the bypass array. It carries no current.
 
-GATE and VBN carry text labels on met3 inside the core, so that a testbench
-can probe them on the extracted netlist. They are not pins.
+GATE and VBN carry text labels on met3 inside the core, and CZ, the node
+between Rz and its 20 pF, carries one on met4, so that a testbench can probe
+them on the extracted netlist. They are not pins.
 
 Absolute maximum ratings
 ------------------------
@@ -165,9 +171,8 @@ Operating conditions
      - the domain's own current included
    * - Domain capacitance on VOUT
      - 0
-     - 200 pF
-     - beside CR; the phase margin falls below 50 deg near 0.4 nF at ff_hot
-       (design review E6, AC runs on the extracted core)
+     - 1 nF
+     - beside CR; see Domain capacitance
    * - Charge drawn above the mean in one burst, bursts at 25 MHz
      - 0
      - 76 pC
@@ -304,13 +309,22 @@ the project's root.
      - drawing
      - power path resistance
    * - X
-     - the crossings (Crossings, Method)
-     - schematic
+     - the crossings (Crossings, Method, and Crossings, Compensation for
+       domain capacitance)
+     - schematic; extracted core for the loop and psrr benches on the split
+       Cc
      - crossings of process, supply, temperature and passives
    * - M
      - the model bench of run S, at every corner (build/signoff/khoquietrail/spec/model)
      - model fitted from the extracted core
      - model rows and the dashed curves
+   * - SW
+     - ``python3 model/sweeps.py --runs RUN/spec/model --steps RUN/spec/step --out build/sweeps``,
+       where RUN is build/signoff/khoquietrail of run S (``make sweeps`` in
+       the tree of run S)
+     - model fitted from the extracted core
+     - phase margin, unity-gain frequency, undershoot and settling against
+       domain capacitance, 0 to 20 nF
 
 The step bench's parameters ``steady`` and ``added`` are the reference
 currents of the sink before the step and added by it, a tenth of the load (50
@@ -344,172 +358,190 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
      - load 0 to 4 mA, VDD 1.7 and 1.95 V, 30 mismatch samples, untrimmed,
        typ is the mean at tt
      - 0.9981
-     - 1.0005
-     - 1.0027
+     - 1.0007
+     - 1.0033
      - V
      - 0.975 to 1.025
      - extracted core
      - S
    * - Phase margin
-     - no load and 4 mA, each with no and 200 pF domain capacitance
-     - 56.7
-     - 59.5
-     - 62.1
+     - no load and 4 mA, each with no domain capacitance, 200 pF and 1 nF
+     - 65.8
+     - 69.2
+     - 72.2
      - deg
      - at least 50
      - extracted core
      - S
+   * - Phase margin with 2 nF (phase_margin_2n)
+     - no load and 4 mA, 2 nF domain capacitance
+     - 54.0
+     - 57.2
+     - 59.9
+     - deg
+     - at least 50 (project's own)
+     - extracted core
+     - S
    * - Loop gain at 100 Hz
      - no load
-     - 45.4
-     - 47.8
-     - 47.8
+     - 44.8
+     - 47.1
+     - 47.1
      - dB
      - \-
      - extracted core
      - S
    * - Unity-gain frequency
      - no load, no domain capacitance
-     - 0.56
-     - 0.73
-     - 0.88
+     - 0.39
+     - 0.52
+     - 0.61
      - MHz
      - \-
      - extracted core
      - S
    * - Follower pole
      - no load, 200 pF domain capacitance
-     - 1.44
-     - 2.03
-     - 2.36
+     - 1.61
+     - 2.28
+     - 2.64
      - MHz
      - \-
      - extracted core
      - S
    * - Supply rejection at 10 kHz
      - small signal
-     - 46.8
-     - 47.8
-     - 48.6
+     - 45.4
+     - 46.5
+     - 47.4
      - dB
      - at least 40
      - extracted core
      - S
    * - Supply rejection at 100 kHz
      - small signal
-     - 35.5
-     - 37.5
-     - 38.9
+     - 31.1
+     - 33.2
+     - 34.5
      - dB
      - at least 20
      - extracted core
      - S
    * - Supply rejection at 1 MHz
      - small signal
-     - 20.5
      - 21.1
-     - 21.4
+     - 21.7
+     - 21.7
      - dB
      - \-
+     - extracted core
+     - S
+   * - Lowest supply rejection from 1 to 30 MHz (psrr_hf)
+     - small signal, no domain capacitance, lowest at 2.5 to 5.3 MHz
+     - 19.54
+     - 19.81
+     - 19.97
+     - dB
+     - at least 19 (project's own)
      - extracted core
      - S
    * - Supply rejection at 10 kHz, domain clocked at 5 MHz (main_rejection_10k)
      - 50 mV tone on VDD, tt only
      -
-     - 46.97
+     - 45.20
      -
      - dB
      - at least 40
      - extracted core
      - S
    * - Load step undershoot
-     - 0.5 to 4 mA, 1 ns edges, no and 200 pF domain capacitance
-     - 89.0
-     - 96.9
-     - 111.9
+     - 0.5 to 4 mA, 1 ns edges, no domain capacitance, 200 pF and 1 nF
+     - 90.3
+     - 98.3
+     - 113.3
      - mV
      - at most 180
      - extracted core
      - S
    * - Recovery to within 10 mV
      - same step
-     - 0.38
-     - 0.46
-     - 0.63
+     - 0.82
+     - 0.97
+     - 1.38
      - us
      - at most 3
      - extracted core
      - S
    * - Overshoot on release
-     - 4 to 0.5 mA, 1 ns edges, no and 200 pF domain capacitance
-     - 87.1
+     - 4 to 0.5 mA, 1 ns edges, no domain capacitance, 200 pF and 1 nF
+     - 87.2
      - 94.5
-     - 108.9
+     - 108.7
      - mV
      - \-
      - extracted core
      - S
    * - Settling after release (release_settle)
-     - to within 10 mV, after the release to 0.5 mA and to no load, no and
-       200 pF domain capacitance
-     - 0.82
-     - 0.94
-     - 1.30
+     - to within 10 mV, after the release to 0.5 mA and to no load, no domain
+       capacitance, 200 pF and 1 nF
+     - 1.14
+     - 1.14
+     - 2.15
      - us
      - at most 3 (project's own)
      - extracted core
      - S
    * - Load step undershoot from no load
-     - 0 to 4 mA, 1 ns edges, no and 200 pF domain capacitance
+     - 0 to 4 mA, 1 ns edges, no domain capacitance, 200 pF and 1 nF
      - 135.7
-     - 145.6
-     - 172.0
+     - 145.5
+     - 171.5
      - mV
      - \-
      - extracted core
      - S
    * - Recovery to within 10 mV
      - same step
-     - 0.45
-     - 0.56
-     - 0.78
+     - 1.00
+     - 1.21
+     - 1.72
      - us
      - \-
      - extracted core
      - S
    * - Overshoot on release to no load
-     - 4 to 0 mA, 1 ns edges, no and 200 pF domain capacitance
-     - 125.0
-     - 133.9
-     - 156.4
+     - 4 to 0 mA, 1 ns edges, no domain capacitance, 200 pF and 1 nF
+     - 123.1
+     - 131.8
+     - 153.6
      - mV
      - \-
      - extracted core
      - S
    * - Start-up time
      - from the start of a 10 us supply ramp to within 20 mV, no load, no and
-       200 pF domain capacitance
-     - 6.6
-     - 8.3
-     - 9.7
+       1 nF domain capacitance
+     - 7.5
+     - 9.8
+     - 12.1
      - us
      - at most 30
      - extracted core
      - S
    * - Supply at which the rail is within 20 mV
-     - 10 ms supply ramp, no load, no and 200 pF domain capacitance
+     - 10 ms supply ramp, no load, no and 1 nF domain capacitance
+     - 0.99
      - 1.03
-     - 1.13
-     - 1.19
+     - 1.12
      - V
      - \-
      - extracted core
      - R
    * - Overshoot of the rail
      - 10 ms supply ramp
-     - 0.2
      - 3.6
      - 3.6
+     - 7.4
      - uV
      - \-
      - extracted core
@@ -534,9 +566,9 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
      - S
    * - Quiescent current
      - no load, domain idle, bleeder included
-     - 189.7
-     - 230.1
-     - 289.4
+     - 199.9
+     - 242.3
+     - 304.7
      - uA
      - at most 260 at tt
      - extracted core
@@ -544,7 +576,7 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
    * - Quiescent current at ff, 1.7 V, 85 C
      - passives low, no load, domain idle
      -
-     - 287.4
+     - 302.6
      -
      - uA
      - \-
@@ -553,18 +585,18 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
    * - Rail error under the domain (main_rail)
      - mean rail less 1.00 V, 25 MHz bursts of 76 and 145 pC, domain clocked
        at 5 MHz
-     - 0.63
-     - 0.63
-     - 1.70
+     - 1.22
+     - 1.22
+     - 2.41
      - mV
      - at most 25
      - extracted core
      - S
    * - Lowest rail under bursts (burst_rail)
      - 76 and 145 pC bursts, first burst after idle included
-     - 0.828
-     - 0.849
-     - 0.859
+     - 0.826
+     - 0.846
+     - 0.857
      - V
      - at least 0.82 (project's own)
      - extracted core
@@ -580,36 +612,36 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
      - S
    * - Load regulation
      - rail at no load less rail at 4 mA, over 4 mA, no mismatch
-     - 0.150
-     - 0.150
-     - 0.192
+     - 0.159
+     - 0.159
+     - 0.203
      - mV/mA
      - \-
      - extracted core
      - D
    * - Line regulation
      - rail at 1.95 V less rail at 1.7 V, 4 mA, over 0.25 V
-     - 3.67
-     - 3.86
-     - 4.09
+     - 3.93
+     - 4.16
+     - 4.44
      - mV/V
      - \-
      - extracted core
      - D
    * - Output noise density at 10 kHz
      - 4 mA, VREF through 10 kOhm, estimate from .noise
-     - 27.9
-     - 29.2
-     - 32.9
+     - 31.8
+     - 33.2
+     - 38.1
      - nV/√Hz
      - \-
      - extracted core
      - N
    * - Output noise, 10 Hz to 100 kHz
      - same conditions
-     - 8.31
-     - 8.72
-     - 9.90
+     - 9.47
+     - 9.94
+     - 11.43
      - uV rms
      - \-
      - extracted core
@@ -617,36 +649,54 @@ marked as the project's own, and a dash marks a figure that no limit bounds.
    * - Short-circuit current
      - VOUT to VSS through 1.03 to 1.06 Ohm, ff_hot and ff at 1.95 V and
        -10 C only, no current limit
-     - 139.9
+     - 139.8
      -
-     - 159.5
+     - 159.4
      - mA
      - \-
      - extracted core
      - SC
    * - Model against transistors at 100 kHz (model_agreement)
      - magnitude of model less transistors, 4 mA
-     - 0.23
-     - 0.25
-     - 0.34
+     - 0.04
+     - 0.10
+     - 0.39
      - dB
      - at most 3
      - model
      - M
+   * - Model against transistors, phase margin (model_margin)
+     - magnitude of model less transistors, no load, 1 nF domain capacitance
+     - 0.30
+     - 0.69
+     - 1.54
+     - deg
+     - at most 3 (project's own)
+     - model
+     - M
+   * - Model against transistors, undershoot (model_undershoot)
+     - magnitude of model less transistors, 0.5 to 4 mA, 1 ns edges
+     - 0.49
+     - 0.49
+     - 0.90
+     - mV
+     - at most 10 (project's own)
+     - model
+     - M
    * - Supply rejection at 10 kHz under the clocked domain (model_rejection_10k)
      - 50 mV tone on VDD, domain clocked at 5 MHz, 4 mA mean
-     - 45.01
-     - 46.20
-     - 47.03
+     - 43.01
+     - 44.25
+     - 45.46
      - dB
      - at least 40
      - model
      - M
    * - Supply rejection at 1 MHz (model_psrr_1m)
      - small signal, 4 mA, unmet
-     - 21.9
-     - 22.6
-     - 23.1
+     - 21.3
+     - 21.8
+     - 22.0
      - dB
      - at least 30 (stretch)
      - model
@@ -666,64 +716,70 @@ The figures of runs S, Q and R at each corner follow.
      - ff_hot_high
    * - Quiescent current (uA)
      - Q
-     - 230.1
-     - 189.7
-     - 289.4
-     - 215.9
+     - 242.3
+     - 199.9
+     - 304.7
+     - 227.3
    * - Undershoot, 0 to 4 mA step (mV)
      - S
-     - 145.6
+     - 145.5
      - 135.7
-     - 161.0
-     - 172.0
+     - 160.7
+     - 171.5
    * - Recovery to within 10 mV (us)
      - S
-     - 0.56
-     - 0.69
-     - 0.45
-     - 0.78
+     - 1.21
+     - 1.47
+     - 1.00
+     - 1.72
    * - Overshoot, 4 mA to no load (mV)
      - S
-     - 133.9
-     - 125.0
-     - 147.8
-     - 156.4
+     - 131.8
+     - 123.1
+     - 145.3
+     - 153.6
    * - Settling after release, worst of 0.5 mA and no load (us)
      - S
-     - 0.94
-     - 1.07
-     - 0.82
-     - 1.30
+     - 1.14
+     - 1.40
+     - 1.34
+     - 2.15
    * - Supply at which the rail is within 20 mV, 10 ms ramp (V)
      - R
-     - 1.13
-     - 1.19
-     - 1.08
      - 1.03
+     - 1.12
+     - 0.99
+     - 0.99
 
-The specification bounds the quiescent current at tt only. It is highest at
-ff_hot, because the bias current rises with temperature and with low
-resistors, and it is 287.4 uA at ff, 1.7 V and 85 C (run Q17).
+The specification bounds the quiescent current at tt only, where it is
+242.3 uA, most of it in the bleeder's 18 unit sinks. It is highest at ff_hot,
+because the bias current rises with temperature and with low resistors, and
+it is 302.6 uA at ff, 1.7 V and 85 C (run Q17).
 
 A load that falls to zero leaves only the bleeder in the follower, so a step
 from no load undershoots more than the step from 0.5 mA that the
 specification bounds. It stays under 180 mV at every corner. The release from
-4 mA to no load lifts the rail by up to 156.4 mV, and the rail is back within
-10 mV in at most 1.30 us, slowest with the domain capacitance, because only
-the bleeder discharges it.
+4 mA to no load lifts the rail by up to 153.6 mV, and only the bleeder brings
+it back. The rail is within 10 mV again in at most 2.15 us, at ff_hot_high
+with 1 nF of domain capacitance. With 2 nF the settling exceeds 3 us (Design
+failures, Release with 2 nF of domain capacitance), which sets the upper end
+of the supported domain capacitance.
 
-On a 10 ms supply ramp the rail follows the supply up to about 0.9 V and
-enters 20 mV of its final value between 1.03 V (ff_hot_high) and 1.19 V
-(ss_cold) of supply. It rises above its final value by at most 3.6 uV, far
-inside the simulator tolerance, so the slow ramp shows no overshoot. At
-ss_cold the rail dips briefly near 0.76 V of supply, where the bias generator
-starts. A run of the same bench with a ten times finer time step, at tt and
-ss_cold, moved the supply figure by less than 1 mV.
+On a 10 ms supply ramp the rail follows the supply up to about 0.9 V at tt,
+ff_hot and ff_hot_high, and enters 20 mV of its final value between 0.99 V
+(ff_hot and ff_hot_high) and 1.12 V (ss_cold) of supply. At ss_cold it lags
+the supply and dips by about 50 mV near 0.76 V of supply, and at tt it dips by
+about 10 mV near 0.68 V. It rises above its final value by at most 7.4 uV
+(ff_hot_high), far inside the simulator tolerance, so the slow ramp shows no
+overshoot.
 
 The worst corner of each row on the extracted core and on the schematic
 follows. Run H is the whole specification run on a scratch copy of the
-configuration named khoquietrail_schematic, whose cells.spice holds the
-core's schematic, and its model rows are the model fitted to that schematic.
+configuration named sch, whose cells.spice holds the core's schematic, and its
+model rows are the model fitted to that schematic. In run H signoff did not
+accept the row model_undershoot, because it took 0.24 mV as a figure printed
+in another unit, so that cell is the undershoot_error_mv that the model bench
+printed at ff_hot_high.
 
 .. list-table::
    :header-rows: 1
@@ -734,69 +790,243 @@ core's schematic, and its model rows are the model fitted to that schematic.
      - Schematic (H)
      - Unit
    * - vout_low, vout_high
-     - 0.9981, 1.0027
-     - 0.9982, 1.0028
+     - 0.9981, 1.0033
+     - 0.9983, 1.0035
      - V
    * - phase_margin
-     - 56.7
-     - 55.4
+     - 65.8
+     - 64.6
+     - deg
+   * - phase_margin_2n
+     - 54.0
+     - 52.9
      - deg
    * - psrr_10k
-     - 46.8
-     - 46.8
+     - 45.4
+     - 45.6
      - dB
    * - psrr_100k
-     - 35.5
-     - 36.1
+     - 31.1
+     - 31.7
+     - dB
+   * - psrr_hf
+     - 19.54
+     - 19.48
      - dB
    * - undershoot
-     - 111.9
-     - 111.8
+     - 113.3
+     - 113.3
      - mV
    * - recovery
-     - 0.63
-     - 0.60
+     - 1.38
+     - 1.32
      - us
    * - release_settle
-     - 1.30
-     - 1.28
+     - 2.15
+     - 2.18
      - us
    * - startup
-     - 9.7
-     - 9.4
+     - 12.1
+     - 11.7
      - us
    * - iq, tt
-     - 230.1
-     - 230.1
+     - 242.3
+     - 242.3
      - uA
    * - main_rejection_10k, tt
-     - 46.97
-     - 47.03
+     - 45.20
+     - 45.48
      - dB
    * - main_rail
-     - 1.70
-     - 1.60
+     - 2.41
+     - 2.05
      - mV
    * - main_domain
      - 0
      - 0
      - \-
    * - burst_rail
-     - 0.828
-     - 0.828
+     - 0.826
+     - 0.826
      - V
    * - startup_off
      - 8.1e-5
      - 8.1e-5
      - %
    * - model_agreement
-     - 0.34
-     - 0.22
+     - 0.39
+     - 0.40
      - dB
+   * - model_margin
+     - 1.54
+     - 1.35
+     - deg
+   * - model_undershoot
+     - 0.90
+     - 0.24
+     - mV
    * - model_rejection_10k
-     - 45.01
-     - 45.09
+     - 43.01
+     - 43.16
      - dB
+
+Domain capacitance
+------------------
+
+The regulator supports 0 to 1 nF of domain capacitance on VOUT beside CR. The
+phase margin would allow 2 nF (phase_margin_2n), but with 2 nF the rail takes
+more than 3 us to settle after the load's release to no load, 3.10 us at
+ss_cold on the extracted core and 3.58 us at ff_hot_high on the schematic
+(Design failures, Release with 2 nF of domain capacitance).
+
+The tables give the worst of the four corners. The model columns are the
+model fitted to the extracted core at each corner, swept with an ideal
+capacitance from 0 to 20 nF (run SW). The extracted columns are the loop and
+step benches of run S on the extracted core, which put the domain
+capacitance in cap_mim_m3_1 units, so that it is high at ss_cold and
+ff_hot_high and low at ff_hot. The loop bench runs with no domain
+capacitance, 200 pF, 1 nF and 2 nF, and the step bench up to 1 nF, and a
+blank cell was not run on transistors.
+
+.. list-table:: Loop against domain capacitance, worst corner
+   :header-rows: 1
+   :widths: 16 12 12 12 12 18 18
+
+   * - Domain capacitance
+     - Phase margin, no load, model (deg)
+     - Phase margin, no load, extracted (deg)
+     - Phase margin, 4 mA, model (deg)
+     - Phase margin, 4 mA, extracted (deg)
+     - Unity-gain frequency, no load, model (MHz)
+     - Unity-gain frequency, no load, extracted (MHz)
+   * - 0
+     - 88.9
+     - 89.2
+     - 94.7
+     - 95.2
+     - 0.413 to 0.630
+     - 0.394 to 0.614
+   * - 200 pF
+     - 82.3
+     - 83.1
+     - 93.9
+     - 94.4
+     - 0.403 to 0.615
+     - 0.383 to 0.600
+   * - 500 pF
+     - 74.1
+     -
+     - 92.6
+     -
+     - 0.384 to 0.581
+     -
+   * - 1 nF
+     - 64.1
+     - 65.8
+     - 90.4
+     - 91.2
+     - 0.349 to 0.522
+     - 0.325 to 0.517
+   * - 2 nF
+     - 52.2
+     - 54.0
+     - 86.3
+     - 87.4
+     - 0.293 to 0.433
+     - 0.270 to 0.434
+   * - 5 nF
+     - 37.1
+     -
+     - 75.5
+     -
+     - 0.210 to 0.306
+     -
+   * - 10 nF
+     - 27.6
+     -
+     - 63.3
+     -
+     - 0.155 to 0.225
+     -
+   * - 20 nF
+     - 20.4
+     -
+     - 50.0
+     -
+     - 0.112 to 0.163
+     -
+
+The margin is lowest at ff_hot at every capacitance, and the unity-gain
+frequency is given from its lowest corner (ff_hot_high) to its highest
+(ff_hot). With no load the margin falls under 50 degrees between 2 and 5 nF.
+At 4 mA the follower's pole lies higher, so the margin falls more slowly and
+is still 50.0 degrees with 20 nF.
+
+.. list-table:: Load step against domain capacitance, worst corner
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Domain capacitance
+     - Undershoot, 0.5 to 4 mA, model (mV)
+     - Undershoot, 0.5 to 4 mA, extracted (mV)
+     - Settling after release, model (us)
+     - Settling after release, extracted (us)
+   * - 0
+     - 113.8
+     - 113.3
+     - 1.68
+     - 1.63
+   * - 200 pF
+     - 112.2
+     - 111.0
+     - 1.63
+     - 1.56
+   * - 500 pF
+     - 109.6
+     -
+     - 1.40
+     -
+   * - 1 nF
+     - 105.4
+     - 102.7
+     - 1.41
+     - 2.15
+   * - 2 nF
+     - 98.3
+     -
+     - 3.21
+     -
+   * - 5 nF
+     - 84.4
+     -
+     - 5.90
+     -
+   * - 10 nF
+     - 72.0
+     -
+     - 11.34
+     -
+   * - 20 nF
+     - 59.7
+     -
+     - 17.97
+     -
+
+The undershoot is largest at ff_hot_high and falls as the domain capacitance
+grows. The settling is taken to within 10 mV after the release from 4 mA to
+0.5 mA and to no load, the worst of the two, and is slowest at ff_hot_high
+except with 1 nF in the model (ff_hot). It is the figure that the model
+predicts least well. After the release the OTA sinks its whole tail current
+from GATE, the gate must slew back, and the rail passes under its final value
+before it settles (Design failures, Release with 2 nF of domain capacitance).
+With 1 nF at ff_hot_high the model gives 1.37 us where the extracted core
+takes 2.15 us, so the model's settling near and beyond 1 nF is optimistic.
+
+Where both were run, the model's margins lie within 1.8 degrees and its
+undershoot within 2.7 mV of the extracted core's. Most of that is the spread
+of the MIM units, since with the same ideal 1 nF the model bench finds the
+model's margin within 1.54 degrees of the transistors' (model_margin), and
+its undershoot with no domain capacitance within 0.90 mV (model_undershoot).
 
 Regulation and noise
 --------------------
@@ -815,15 +1045,15 @@ less the rail at 1.7 V of supply at 4 mA, over 0.25 V.
      - ff_hot
      - ff_hot_high
    * - Load regulation, 0 to 4 mA (mV/mA)
-     - 0.150
-     - 0.151
-     - 0.173
-     - 0.192
+     - 0.159
+     - 0.160
+     - 0.179
+     - 0.203
    * - Line regulation, 1.7 to 1.95 V at 4 mA (mV/V)
-     - 3.86
-     - 4.09
-     - 3.67
-     - 3.75
+     - 4.16
+     - 4.44
+     - 3.93
+     - 4.10
 
 The noise figures are an estimate from ngspice's ``.noise`` at the operating
 point with 4 mA drawn by a noiseless current source, the domain idle and VREF
@@ -844,35 +1074,35 @@ resistor, fed by a noiseless source, shows 1.00 of 4kTR at every corner.
      - ff_hot
      - ff_hot_high
    * - Density at 1 kHz (nV/√Hz)
-     - 52.0
-     - 50.6
-     - 54.6
-     - 55.7
+     - 55.1
+     - 53.7
+     - 57.8
+     - 60.0
    * - Density at 10 kHz (nV/√Hz)
-     - 29.2
-     - 27.9
-     - 31.4
-     - 32.9
+     - 33.2
+     - 31.8
+     - 35.6
+     - 38.1
    * - Density at 100 kHz (nV/√Hz)
-     - 24.2
-     - 22.9
-     - 26.4
-     - 28.1
+     - 27.9
+     - 26.1
+     - 30.6
+     - 32.2
    * - Integrated, 10 Hz to 100 kHz (uV rms)
-     - 8.72
-     - 8.31
-     - 9.40
-     - 9.90
+     - 9.94
+     - 9.47
+     - 10.74
+     - 11.43
    * - Density at 10 kHz, ideal reference (nV/√Hz)
-     - 26.2
-     - 25.2
-     - 28.0
-     - 29.8
+     - 30.6
+     - 29.5
+     - 32.7
+     - 35.5
    * - Integrated, 10 Hz to 100 kHz, ideal reference (uV rms)
-     - 7.71
-     - 7.38
-     - 8.28
-     - 8.85
+     - 9.09
+     - 8.69
+     - 9.78
+     - 10.56
 
 Short circuit
 -------------
@@ -891,8 +1121,8 @@ drawn power path (run SC, short bench on the extracted core; ff_cold is ff,
      - ff_hot
      - ff_cold
    * - Current into the short (mA)
-     - 139.9
-     - 159.5
+     - 139.8
+     - 159.4
    * - Current from VDD (mA)
      - 142.1
      - 162.3
@@ -900,8 +1130,8 @@ drawn power path (run SC, short bench on the extracted core; ff_cold is ff,
      - 1.055
      - 1.032
    * - Rail's peak after the short ends (V)
-     - 1.859
-     - 1.788
+     - 1.871
+     - 1.815
 
 About a quarter of a watt then falls in the pass device, and the rail rises
 close to the supply when the short ends, because Cc has pulled the gate up
@@ -919,8 +1149,8 @@ Typical curves
 
 .. figure:: img/loop.png
 
-   Loop gain and phase at tt, no load and 4 mA, each with no and 200 pF of
-   domain capacitance, extracted core (run S).
+   Loop gain and phase at tt, no load and 4 mA, each with no domain
+   capacitance, 200 pF, 1 nF and 2 nF, extracted core (run S).
 
 .. figure:: img/step.png
 
@@ -959,7 +1189,7 @@ next domain edge. Two regulators run under the same bursts, one with 0.5 mA
 steady and 7 mA while the sink's clock is high (145 pC a burst above the
 mean), and one with 2.25 mA steady and 3.5 mA while it is high (76 pC). The
 mean load is 4.14 to 4.21 mA at every corner. The mean rail stays within
-1.70 mV of 1.00 V, its lowest point is 0.828 V, at ff_hot_high under the
+2.41 mV of 1.00 V, its lowest point is 0.826 V, at ff_hot_high under the
 first 145 pC burst after idle, and the domain counts without error at every
 corner under both bursts (run S).
 
@@ -1004,7 +1234,7 @@ this regulator gives.
 
 main_rejection_10k is measured at tt only, from a 210 us transient of the
 whole regulator under the domain clocked at 5 MHz with a 50 mV, 10 kHz tone on
-VDD. The tone on the rail is 224.2 uV (46.97 dB), and the domain counts
+VDD. The tone on the rail is 274.7 uV (45.20 dB), and the domain counts
 without error (run S). Other corners of that figure come from the model.
 
 Model
@@ -1013,57 +1243,136 @@ Model
 A Verilog-A macromodel of the regulator (model/khoquietrail.va) is delivered
 for system simulation. ``make model`` compiles it with OpenVAF into
 build/model/khoquietrail.osdi, which ngspice loads with ``pre_osdi``. Its
-ports are those of the core (VDD, VSS, VREF, FB, VOUT), and the regulator as
-placed ties FB to VOUT. The bypass array is inside it as cr. Each corner's
-fitted parameters are one ``.model khoquietrail_fit khoquietrail`` line in
+ports are those of the core (VDD, VSS, VREF, FB, VOUT) and GATE, the
+follower's gate. GATE may be left unconnected, and ngspice then keeps it as an
+inner node. The regulator as placed ties FB to VOUT, and the bypass array is
+inside the model as cr. Each corner's fitted parameters are one ``.model
+khoquietrail_fit khoquietrail`` line in
 build/signoff/khoquietrail/spec/model/CORNER/model.spice after run S, and an
 instance reads, for example, ``Nregulator vdd 0 vref vout vout
 khoquietrail_fit``.
 
-The model bench fits every parameter from the terminals of the extracted core
-at the corner, with the loop opened at FB (README, Model), and compares the
-model with the transistors on supply rejection. Every deck that it writes
-runs at the corner's temperature, since the model takes its thermal voltage
-from the simulator. The figures of run M follow.
+The model holds the OTA as a transconductance gm1 limited by its tail current
+itail, with the mirror's pole fm and the input capacitance cin, and the split
+compensation as cc on GATE and czero behind rz. The follower is an EKV curve
+of GATE and VOUT with its gate capacitances and the core's own output
+capacitance cout, and the bleeder, the bias line's supply dependence and cr
+complete it. The
+model bench fits every parameter from the terminals of the extracted core and
+from GATE, which is labelled in the drawn core, with the loop opened at FB
+(README, Model). No record of the fit holds a point from 30 to 300 kHz, so the
+rejection at 100 kHz that model_agreement compares is a prediction. The bench
+then compares the model with the transistors on three figures that the fit
+does not see: the supply rejection at 4 mA, the phase margin with no load and
+1 nF of ideal domain capacitance, and the undershoot of a 0.5 to 4 mA step
+with 1 ns edges from an ideal current source with no domain capacitance.
+Every deck that it writes runs at the corner's temperature, since the model
+takes its thermal voltage from the simulator. The figures of run M follow.
 
 .. list-table::
    :header-rows: 1
    :widths: 44 14 14 14 14
 
-   * - Figure, 4 mA
+   * - Fitted parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high
+   * - gm1 (uS)
+     - 112.1
+     - 102.6
+     - 120.8
+     - 93.6
+   * - itail (uA)
+     - 10.9
+     - 8.8
+     - 14.1
+     - 10.4
+   * - fm (MHz)
+     - 4.13
+     - 4.36
+     - 3.90
+     - 3.41
+   * - cc, czero (pF)
+     - 16.6, 19.4
+     - 18.5, 21.9
+     - 14.6, 17.2
+     - 18.5, 21.8
+   * - rz (kOhm)
+     - 13.7
+     - 16.0
+     - 10.8
+     - 16.2
+   * - cin, cout (pF)
+     - 1.42, 2.73
+     - 1.43, 2.67
+     - 1.42, 2.92
+     - 1.38, 2.72
+   * - ib (uA)
+     - 208.4
+     - 171.5
+     - 262.5
+     - 195.2
+   * - cr (pF)
+     - 202.0
+     - 226.4
+     - 178.9
+     - 226.4
+
+The fit takes no design value. At tt its cc and rz lie 14 and 17 % above the
+drawn 14.5 pF and 11.7 kOhm and its czero 3 % below the drawn 20 pF, because
+they describe the admittance of GATE on the extracted core as a whole, wiring
+and devices included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Figure, 4 mA unless stated
      - tt
      - ss_cold
      - ff_hot
      - ff_hot_high
    * - Supply rejection at 10 kHz, transistors and model (dB)
-     - 47.79, 47.80
-     - 46.77, 46.82
-     - 48.64, 48.62
-     - 47.97, 47.94
+     - 46.47, 46.39
+     - 45.43, 45.40
+     - 47.39, 47.30
+     - 46.05, 45.98
    * - Supply rejection at 100 kHz, transistors and model (dB)
-     - 37.54, 37.79
-     - 36.13, 36.36
-     - 38.85, 39.19
-     - 35.50, 35.75
+     - 33.18, 33.28
+     - 31.83, 31.79
+     - 34.51, 34.90
+     - 31.14, 31.47
    * - Supply rejection at 1 MHz, transistors and model (dB)
-     - 21.09, 22.57
-     - 20.93, 22.22
-     - 21.38, 23.06
-     - 20.44, 21.89
+     - 21.70, 21.80
+     - 21.59, 21.52
+     - 21.72, 22.01
+     - 21.05, 21.32
+   * - Phase margin, no load, 1 nF ideal, transistors and model (deg)
+     - 69.18, 69.87
+     - 73.98, 74.59
+     - 63.81, 64.11
+     - 70.46, 72.00
+   * - Undershoot, 0.5 to 4 mA, transistors and model (mV)
+     - 97.98, 98.47
+     - 90.31, 90.85
+     - 110.15, 110.66
+     - 112.87, 113.77
    * - Supply rejection at 10 kHz under the clocked domain, model (dB)
-     - 46.20
-     - 45.01
-     - 47.03
-     - 46.18
+     - 44.25
+     - 43.01
+     - 45.46
+     - 43.87
 
 The model is valid around the operating point and for load steps within 0 to
-4 mA. Its follower is fitted up to 8 mA, and its gate is not clipped at the
-supply, so dropout, start-up and loads beyond 8 mA are outside it. At 1 MHz it
-is 1.3 to 1.7 dB more optimistic than the transistors. The stretch row
-model_psrr_1m, at least 30 dB at 1 MHz, is not met at any corner (Design
-failures, Supply rejection at 1 MHz). The model's rejection against frequency
-under the clocked domain and its load steps at every corner are in Model
-sweeps.
+4 mA. Its follower is fitted up to 5.5 mA, and its gate is not clipped at the
+supply, so dropout, start-up and loads beyond 5.5 mA are outside it, as is the
+OTA's own phase above 3 MHz. At 1 MHz it agrees with the transistors within
+0.3 dB. The stretch row model_psrr_1m, at least 30 dB at 1 MHz, is not met at
+any corner (Design failures, Supply rejection at 1 MHz). The model's
+rejection against frequency under the clocked domain and its load steps at
+every corner are in Model sweeps, and its margin, undershoot and settling
+against domain capacitance are summarized under Domain capacitance.
 
 Crossings
 ---------
@@ -1075,7 +1384,19 @@ crossing. The lowest figures are 47.0 dB of rejection at 10 kHz
 (sf_cold_1v7), 36.0 dB at 100 kHz (ff_hot_1v7) and 57.5 degrees of phase
 margin (ff_hot_1v7 and fs_hot_1v7). The largest undershoot is 117.8 mV
 (fs_hot_1v7), and the follower pole falls to 1.43 MHz with 200 pF of domain
-capacitance at ff_hot_high, where the margin is still 58.5 degrees. The
+capacitance at ff_hot_high, where the margin is still 58.5 degrees. Those
+figures are of the first cut, with all of Cc on GATE.
+
+With Cc split behind Rz, the loop and psrr benches were run again at every
+crossing, on the extracted core. The phase margin is at least 67.6 degrees
+with up to 1 nF of domain capacitance and 55.6 degrees with 2 nF (ff_hot_1v7
+and fs_hot_1v7), the rejection at 10 kHz at least 45.8 dB (sf_hot_1v7) and at
+100 kHz at least 31.0 dB (ff_hot_1v7). The lowest rejection from 1 to 30 MHz
+falls under the 19 dB of psrr_hf at the hot crossings with a 1.7 V supply,
+18.14 dB at worst (ff_hot_1v7), where the first cut gave 18.27 dB. That case
+is an open item. The release from 4 mA to no load with 1 nF, run on the
+schematic at six corners and crossings, settled within 10 mV in at most
+1.81 us. The
 figures and commands are in Crossings.
 
 Layout
@@ -1085,20 +1406,24 @@ Layout
 
    The core as drawn by layout/core.py.
 
-The core is 304.1 um by 174 um inside its boundary (235/4), 52,918 um²
+The core is 306.7 um by 174 um inside its boundary (235/4), 53,370 um²
 (0.053 mm²). Every well, tap, diffusion and MIM plate lies at least 2 um
 inside the boundary, so standard cells or the bypass array can abut it on any
-side. Cc is a 4 by 5 array of 30 um MIM units on the left, 19 on GATE and one
-dummy on VSS. The OTA input pair is common-centroid (ABBA over BAAB) with
-dummies at both ends, and the mirror is interdigitated. The sinks on VBN share
-one diffusion of 23 fingers (two dummies on VSS, 16 bleeder, two tail, the
-generator's diode and two dummies on VBN), so the diode has the same
-neighbours as the sinks that copy it. The resistor of the beta multiplier has
-a dummy stripe on each side. The native pass device is ten fingers of 50 um in
-its own substrate ring, which is tied to VSS, and VOUT's pin and track lie over
-its sources with vias along each source strip. The core has no errors in the
-kit's KLayout DRC deck and in Magic's full rules, and LVS matches its
-schematic (76 devices, 5 ports), in run C.
+side. Cc is a 4 by 5 array of 30 um MIM units on the left, eight on GATE in
+the upper two rows, eleven on CZ in the lower three, and one dummy on VSS. Rz
+is four res_high_po stripes over the substrate, with a dummy stripe on each
+side, in a ring on VSS below the sink row, and its CZ end is strapped on met4
+to the lower rows of Cc. The OTA input pair is common-centroid (ABBA over
+BAAB) with dummies at both ends, and the mirror is interdigitated. The sinks
+on VBN share one diffusion of 24 fingers (two dummies on TAIL, the tail, 18
+bleeder, the generator's diode and two dummies on VBN), so the tail and the
+diode have the same neighbours as the sinks and keep off the diffusion's
+ends. The resistor of the beta multiplier has a dummy stripe on each side.
+The native pass device is ten fingers of 50 um in its own substrate ring,
+which is tied to VSS, and VOUT's pin and track lie over its sources with vias
+along each source strip. The core has no errors in the kit's KLayout DRC deck
+and in Magic's full rules, and LVS matches its schematic (81 devices, 5
+ports), in run C.
 
 ``make layout`` writes build/gds/core.gds, which is not kept in the
 repository.
@@ -1108,7 +1433,8 @@ Metals over the core
 
 The core uses li and met1 to met4 over its whole area, so these layers are
 blocked to routing across it. Cc's top plates on met4 are GATE, the
-follower's gate, whose every coupled millivolt reaches the rail, so met5 may
+follower's gate, and CZ, which reaches GATE through Rz. Charge coupled into
+either reaches the rail, so met5 may
 cross the core only as a quiet supply or ground (VSS or a quiet VDD), never
 as a clock or a signal that switches. The pins on met3 at the top edge are
 reached from above the core's boundary.

@@ -190,21 +190,29 @@ bench or sign-off row that covers it in the project. Rows are those of ``signoff
      - model_agreement compares a figure that the fit minimises, since
        (1 - L)/S from the fit's own records gives it within 0.17 dB.
      - high
-     - Not built yet. The band from 30 to 300 kHz is to be left out of the
-       fit, and the undershoot compared.
-     - listed in signoff/pending (model-prediction)
+     - No record of the fit holds a point from 30 to 300 kHz, so the 100
+       kHz rejection is a prediction. The model bench also compares the
+       0.5 to 4 mA undershoot and the phase margin with no load and 1 nF,
+       which no record of the fit holds.
+     - model_agreement; rows model_undershoot (at most 10 mV) and
+       model_margin (at most 3 deg), the project's own, at every corner;
+       tests/test_model_fit.py
    * - E4
      - The fit leaves one scale free, so n5, gm1, gin, go, cgd5 and itail
        rest on start values (n5 from 1.06 to 1.41 at under 0.8 % of cost).
      - medium
-     - Not built yet. GATE's response is to be fitted too.
-     - listed in signoff/pending (model-scale)
+     - GATE is probed in every record, and a current injected into it
+       measures its admittance in siemens, so cc, czero and rz are fitted
+       and the convention cc = 34.5 pF is gone.
+     - tests/test_model_fit.py (a synthetic core at 1.3 and 1 / 1.3 times
+       the start values, and records with GATE missing or dead)
    * - E5
      - The model has no OTA mirror pole, so its loop phase is optimistic
        (80.6 against 71.6 deg at unity gain, tt, no load).
      - medium
-     - Not built yet. A second OTA pole is to be fitted above 1 MHz.
-     - listed in signoff/pending (model-mirror-pole)
+     - The OTA's output reaches GATE through a second pole fm, fitted above
+       1 MHz (3.3 to 4.2 MHz).
+     - row model_margin at every corner
    * - E6
      - The loop held 50 deg only up to about 0.4 nF of domain capacitance
        at ff_hot, while a real 4 mA domain carries 0.3 to 1.5 nF (1 nF, no

@@ -160,8 +160,8 @@ def loop(runs, out):
     plt = pyplot()
     figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for load in ("0ma", "4ma"):
-        frequency, traces = wrdata.complex_columns(run_folder(runs, "loop", "tt") / f"loop_{load}.txt", 8)
-        for index, domain in enumerate(("none", "200 pF")):
+        frequency, traces = wrdata.complex_columns(run_folder(runs, "loop", "tt") / f"loop_{load}.txt", 16)
+        for index, domain in enumerate(("none", "200 pF", "1 nF", "2 nF")):
             injected, sensed = traces[4 * index], traces[4 * index + 1]
             loop_gain = -sensed / injected
             label = f"{load.replace('ma', ' mA')}, domain {domain}"
@@ -193,7 +193,7 @@ def transient(runs, out, bench, record, columns, title):
 
 
 def step(runs, out):
-    transient(runs, out, "step", "step.dat", 5, f"0.5 to 4 mA load step, {source(runs)}")
+    transient(runs, out, "step", "step.dat", 7, f"0.5 to 4 mA load step, {source(runs)}")
 
 
 def startup(runs, out):

@@ -9,7 +9,7 @@ low-frequency points need milliseconds of simulated time and the capacitance
 sweep needs many runs at every corner. The model bench fits the model at each
 corner from the core (README, Model), and records the current that the domain
 and the load sink draw from a stiff 1.0 V rail over one 2 us pattern period.
-Every figure on this page is from the model, except the columns marked as
+Every figure on this page is from the model, except those marked as from
 transistors.
 
 Running the sweeps
@@ -60,33 +60,24 @@ Every ngspice run uses one thread.
 The runs recorded here
 ----------------------
 
-The tables below are from model/sweeps.py on the model fitted to the core's
-schematic with the compensation of Rz and split Cc (8 MIM units on GATE, 11
-through 11.7 kOhm), while the drawn core was being redrawn for it. They are not
-from a whole sign-off run. The model bench ran at each corner as
+The tables below are from run S, the whole sign-off run that ``.ci/run`` made
+in a clean clone with an empty HOME (README, Results). In run S the model bench
+fitted the model at tt, ss_cold, ff_hot and ff_hot_high from the extracted
+core, the netlist that Magic extracts from the drawn core, and the transistor
+step bench ran on the same netlist with six rails (from 0.5 mA and from no
+load, each with no domain capacitance, 200 pF and 1 nF). The sweep was run from
+the project's root as
 
 ::
 
-   signoff sim build/scratch/sch.toml model --corner CORNER --out /tmp/model_CORNER
+   python3 model/sweeps.py --runs MODEL_RUNS --steps STEP_RUNS --out build/sweeps --jobs 3
 
-where build/scratch/sch.toml is the regulator's configuration without the
-core's layout key (schematic, signoff sim at tt, ss_cold, ff_hot and
-ff_hot_high), and the transistor step bench as
-
-::
-
-   signoff sim build/scratch/sch.toml step --corner tt,ss_cold,ff_hot,ff_hot_high -j 4 --out /tmp/model_steps
-
-The sweep itself, with /tmp/model_runs/CORNER a link to
-/tmp/model_CORNER/spec/model/CORNER, was
-
-::
-
-   python3 model/sweeps.py --runs /tmp/model_runs --steps /tmp/model_steps/spec/step --out /tmp/model_sweeps --jobs 4
-
-and took 3 min 40 s beside other simulations on the same machine. ``make
-sweeps`` after a whole sign-off run gives the same tables on the extracted
-core.
+where MODEL_RUNS and STEP_RUNS are the model bench's and the step bench's run
+folders of run S (build/signoff/khoquietrail/spec/model and
+build/signoff/khoquietrail/spec/step in its clone). In a checkout that holds
+the whole sign-off run, these are the default folders, and ``make sweeps``
+gives the same tables with two jobs. The sweep took about 20 min with three
+jobs beside other simulations on the same machine.
 
 Supply rejection
 ----------------
@@ -110,12 +101,12 @@ the tone coincides with a harmonic of the pattern. Every frequency is therefore
 also run without the tone, and at those five frequencies the bins of the quiet
 run are subtracted from those of the run with the tone. The second table gives
 the quiet run's part of the VOUT bin against the tone's own part. It is under
--84 dB wherever the bin is clear and -60.8 dB at worst (500 kHz, ss_cold), so
-even without the subtraction no figure would move by more than 0.01 dB.
+-86 dB wherever the bin is clear and -58.4 dB at worst (500 kHz, ss_cold), so
+even without the subtraction no figure would move by more than 0.011 dB.
 
 The sweep also runs the model bench's own 10 kHz rejection on the same card
 and load, and stops if the two differ by more than 0.1 dB. They differ by at
-most 0.072 dB.
+most 0.074 dB.
 
 .. list-table:: Rejection under the clocked domain, model (dB)
    :header-rows: 1
@@ -128,82 +119,82 @@ most 0.072 dB.
      - ff_hot_high
    * - 1 kHz
      - clear
-     - 45.56
-     - 44.57
-     - 46.50
-     - 46.05
+     - 45.50
+     - 44.47
+     - 46.41
+     - 45.92
    * - 2 kHz
      - clear
-     - 45.52
-     - 44.51
-     - 46.47
-     - 45.98
+     - 45.46
+     - 44.41
+     - 46.38
+     - 45.84
    * - 5 kHz
      - clear
-     - 45.23
-     - 44.16
-     - 46.25
-     - 45.47
+     - 45.15
+     - 44.05
+     - 46.14
+     - 45.31
    * - 10 kHz
      - clear
-     - 44.34
-     - 43.10
-     - 45.54
-     - 44.03
+     - 44.21
+     - 42.94
+     - 45.39
+     - 43.83
    * - 20 kHz
      - quiet run subtracted
-     - 41.95
-     - 40.41
-     - 43.49
-     - 40.76
+     - 41.73
+     - 40.19
+     - 43.26
+     - 40.52
    * - 25 kHz
      - clear
-     - 40.76
-     - 39.14
-     - 42.41
-     - 39.33
+     - 40.51
+     - 38.89
+     - 42.16
+     - 39.08
    * - 50 kHz
      - clear
-     - 36.09
-     - 34.36
-     - 37.96
-     - 34.27
+     - 35.79
+     - 34.09
+     - 37.64
+     - 34.02
    * - 100 kHz
      - quiet run subtracted
-     - 30.91
-     - 29.39
-     - 32.68
-     - 29.22
+     - 30.65
+     - 29.19
+     - 32.37
+     - 29.06
    * - 125 kHz
      - clear
-     - 29.34
-     - 27.98
-     - 31.00
-     - 27.80
+     - 29.11
+     - 27.82
+     - 30.70
+     - 27.68
    * - 200 kHz
      - quiet run subtracted
-     - 26.48
-     - 25.56
-     - 27.73
+     - 26.34
+     - 25.50
+     - 27.50
      - 25.38
    * - 250 kHz
      - clear
-     - 25.39
-     - 24.70
-     - 26.40
-     - 24.53
+     - 25.30
+     - 24.68
+     - 26.21
+     - 24.57
    * - 500 kHz
      - quiet run subtracted
      - 23.12
      - 22.93
-     - 23.43
-     - 22.75
+     - 23.37
+     - 22.82
    * - 1 MHz
      - quiet run subtracted
-     - 21.61
-     - 21.48
-     - 21.71
-     - 21.27
+     - 21.53
+     - 21.38
+     - 21.66
+     - 21.23
 
 .. list-table:: Pattern in the VOUT tone bin, against the tone (dB)
    :header-rows: 1
@@ -214,70 +205,70 @@ most 0.072 dB.
      - ff_hot
      - ff_hot_high
    * - 1 kHz
-     - -106.3
-     - -121.4
-     - -94.4
-     - -90.6
+     - -104.6
+     - -115.7
+     - -106.5
+     - -99.4
    * - 2 kHz
-     - -96.2
-     - -108.9
-     - -87.6
-     - -84.1
+     - -96.6
+     - -110.2
+     - -104.6
+     - -88.8
    * - 5 kHz
-     - -112.8
-     - -113.3
-     - -110.9
-     - -93.9
+     - -115.2
+     - -103.0
+     - -102.8
+     - -96.1
    * - 10 kHz
      - -113.9
-     - -102.5
-     - -111.3
-     - -93.6
+     - -95.9
+     - -103.8
+     - -90.8
    * - 20 kHz
-     - -126.9
-     - -99.0
      - -120.9
-     - -94.3
+     - -92.5
+     - -113.6
+     - -88.1
    * - 25 kHz
-     - -117.8
-     - -99.1
-     - -112.9
-     - -95.6
+     - -120.0
+     - -92.2
+     - -105.4
+     - -87.8
    * - 50 kHz
-     - -127.3
-     - -97.3
-     - -160.2
-     - -93.8
+     - -119.1
+     - -90.8
+     - -162.7
+     - -86.9
    * - 100 kHz
-     - -127.0
-     - -97.0
-     - -170.7
-     - -93.6
+     - -118.8
+     - -90.6
+     - -156.5
+     - -86.7
    * - 125 kHz
-     - -127.6
-     - -97.0
-     - -162.1
-     - -93.5
+     - -118.7
+     - -90.6
+     - -171.4
+     - -86.7
    * - 200 kHz
-     - -129.8
-     - -97.0
-     - -131.0
-     - -93.6
+     - -119.8
+     - -90.6
+     - -131.8
+     - -86.8
    * - 250 kHz
-     - -127.1
-     - -97.0
-     - -158.4
-     - -93.6
+     - -118.8
+     - -90.7
+     - -167.9
+     - -86.8
    * - 500 kHz
-     - -63.8
-     - -60.8
+     - -65.1
+     - -58.4
      - -61.8
-     - -63.2
+     - -65.3
    * - 1 MHz
-     - -71.2
-     - -79.8
-     - -79.1
-     - -71.5
+     - -63.9
+     - -70.9
+     - -78.9
+     - -69.5
 
 .. list-table:: Rejection at 10 kHz, sweep and model bench (dB)
    :header-rows: 1
@@ -287,31 +278,33 @@ most 0.072 dB.
      - Model bench
      - Difference
    * - tt
-     - 44.34
-     - 44.41
-     - -0.064
+     - 44.21
+     - 44.25
+     - -0.037
    * - ss_cold
-     - 43.10
-     - 43.16
-     - -0.059
+     - 42.94
+     - 43.01
+     - -0.068
    * - ff_hot
-     - 45.54
-     - 45.61
-     - -0.072
+     - 45.39
+     - 45.46
+     - -0.074
    * - ff_hot_high
-     - 44.03
-     - 44.06
-     - -0.031
+     - 43.83
+     - 43.87
+     - -0.035
 
 Rejection stays above 40 dB up to 20 kHz at every corner. It falls under
 40 dB between 20 and 25 kHz at ss_cold and ff_hot_high and between 25 and
-50 kHz at tt and ff_hot. At 100 kHz it is 29.2 dB or more. At 1 MHz it is 21.3
-to 21.7 dB, under the specification's stretch row of 30 dB at every corner.
+50 kHz at tt and ff_hot. ss_cold is the lowest corner up to 25 kHz, and
+ff_hot_high from 50 kHz on. At 100 kHz rejection is 29.06 dB or more. At 1 MHz
+it is 21.23 to 21.66 dB, under the specification's stretch row of 30 dB at every
+corner.
 
 Under the domain the model's rejection lies under its small-signal figure at
-a steady 4 mA from the same runs (psrr_10k_model_db and psrr_100k_model_db),
-by 1.86 to 2.39 dB at 10 kHz and by 2.41 to 2.65 dB at 100 kHz, the most at
-ss_cold and tt.
+a steady 4 mA from the same model bench runs (psrr_10k_model_db and
+psrr_100k_model_db), by 1.9 to 2.5 dB at 10 kHz and by 2.4 to 2.6 dB at
+100 kHz, the most at ss_cold and tt.
 
 Load steps
 ----------
@@ -340,125 +333,125 @@ within 10 mV of that last level.
      - Gate past settled (mV)
    * - tt
      - 0.5 to 4 mA
-     - 97.3
-     - 0.924
-     - 97.5
-     - 0.907
+     - 97.8
+     - 0.980
+     - 98.0
+     - 0.964
      - 0.0
    * - tt
      - 0 to 4 mA
-     - 141.9
-     - 1.149
-     - 136.6
-     - 1.104
+     - 142.5
+     - 1.222
+     - 137.4
+     - 1.177
      - 0.0
    * - tt
      - 0 to 1 mA
-     - 68.6
-     - 0.725
-     - 64.0
-     - 0.712
+     - 68.8
+     - 0.766
+     - 64.3
+     - 0.753
      - 0.0
    * - tt
      - 2 to 4 mA
-     - 42.2
-     - 0.484
-     - 42.5
-     - 0.482
+     - 42.4
+     - 0.508
+     - 42.7
+     - 0.506
      - 0.0
    * - ss_cold
      - 0.5 to 4 mA
-     - 89.6
-     - 1.118
-     - 90.0
-     - 1.101
+     - 90.2
+     - 1.179
+     - 90.5
+     - 1.162
      - 0.0
    * - ss_cold
      - 0 to 4 mA
-     - 133.0
-     - 1.424
-     - 127.9
-     - 1.375
+     - 133.8
+     - 1.505
+     - 128.8
+     - 1.456
      - 0.0
    * - ss_cold
      - 0 to 1 mA
-     - 65.8
-     - 0.888
-     - 61.1
-     - 0.874
+     - 66.1
+     - 0.933
+     - 61.4
+     - 0.918
      - 0.0
    * - ss_cold
      - 2 to 4 mA
-     - 38.7
-     - 0.549
      - 39.0
-     - 0.548
+     - 0.572
+     - 39.3
+     - 0.570
      - 0.0
    * - ff_hot
      - 0.5 to 4 mA
-     - 109.5
-     - 0.764
-     - 109.3
-     - 0.747
+     - 110.0
+     - 0.812
+     - 109.8
+     - 0.795
      - 0.0
    * - ff_hot
      - 0 to 4 mA
-     - 156.2
-     - 0.923
-     - 150.4
-     - 0.880
+     - 156.8
+     - 0.983
+     - 151.1
+     - 0.940
      - 0.0
    * - ff_hot
      - 0 to 1 mA
-     - 73.1
-     - 0.593
-     - 68.6
-     - 0.580
+     - 73.4
+     - 0.629
+     - 69.0
+     - 0.617
      - 0.0
    * - ff_hot
      - 2 to 4 mA
-     - 47.7
-     - 0.435
-     - 48.0
-     - 0.433
+     - 47.9
+     - 0.461
+     - 48.2
+     - 0.459
      - 0.0
    * - ff_hot_high
      - 0.5 to 4 mA
-     - 112.4
-     - 1.331
-     - 112.1
-     - 1.307
+     - 113.1
+     - 1.409
+     - 112.8
+     - 1.385
      - 0.0
    * - ff_hot_high
      - 0 to 4 mA
-     - 166.0
-     - 1.644
-     - 158.3
-     - 1.576
+     - 166.9
+     - 1.744
+     - 159.3
+     - 1.677
      - 0.0
    * - ff_hot_high
      - 0 to 1 mA
-     - 81.3
-     - 1.083
-     - 75.2
-     - 1.060
+     - 81.7
+     - 1.143
+     - 75.7
+     - 1.120
      - 0.0
    * - ff_hot_high
      - 2 to 4 mA
-     - 48.3
-     - 0.740
      - 48.6
-     - 0.737
+     - 0.774
+     - 48.9
+     - 0.771
      - 0.0
 
 The specification's step (0.5 to 4 mA) is compared below with the transistor
 step bench's rail with the domain alone. The transistor bench switches the
 load fixture's sink by a transistor, whose current edge is not the ideal edge
-of the model's deck. The model's undershoot lies 0.7 to 1.2 mV under the
-transistors' at every corner, its overshoot 2.7 to 3.4 mV over them, and its
-recoveries within 0.03 us of theirs. Step figures that the specification holds
+of the model's deck. The model's undershoot lies 0.1 to 0.8 mV under the
+transistors' at every corner, its overshoot 3.3 to 4.1 mV over them, and its
+recoveries within 0.05 us of theirs. Step figures that the specification holds
 are taken from transistors. (The model bench's own comparison, with the same
-ideal edge on both, gives undershoot errors of 0.01 to 0.24 mV.)
+ideal edge on both, gives undershoot errors of 0.49 to 0.90 mV.)
 
 .. list-table:: 0.5 to 4 mA, model and transistors
    :header-rows: 1
@@ -473,41 +466,41 @@ ideal edge on both, gives undershoot errors of 0.01 to 0.24 mV.)
      - Recovery after the fall (us), model
      - Recovery after the fall (us), transistors
    * - tt
-     - 97.3
+     - 97.8
      - 98.3
-     - 0.924
-     - 0.919
-     - 97.5
-     - 94.6
-     - 0.907
-     - 0.890
+     - 0.980
+     - 0.966
+     - 98.0
+     - 94.5
+     - 0.964
+     - 0.937
    * - ss_cold
-     - 89.6
+     - 90.2
      - 90.3
-     - 1.118
-     - 1.103
-     - 90.0
-     - 87.3
-     - 1.101
-     - 1.074
+     - 1.179
+     - 1.154
+     - 90.5
+     - 87.2
+     - 1.162
+     - 1.123
    * - ff_hot
-     - 109.5
-     - 110.7
-     - 0.764
-     - 0.771
-     - 109.3
+     - 110.0
+     - 110.8
+     - 0.812
+     - 0.816
+     - 109.8
      - 106.0
-     - 0.747
-     - 0.740
+     - 0.795
+     - 0.784
    * - ff_hot_high
-     - 112.4
+     - 113.1
      - 113.3
-     - 1.331
-     - 1.315
-     - 112.1
+     - 1.409
+     - 1.376
+     - 112.8
      - 108.7
-     - 1.307
-     - 1.279
+     - 1.385
+     - 1.338
 
 Against domain capacitance
 --------------------------
@@ -528,6 +521,12 @@ record's last level. The sweep checks its own runs at 1 nF with no load and at
 no domain capacitance against the model bench's margin and undershoot on the
 same card, and stops if they differ by more than 0.01 deg or 0.1 mV.
 
+The supported domain capacitance is 0 to 1 nF. With 2 nF the transistors'
+margin still holds at 54.02 deg or more (loop bench of run S), but their
+settling after the release to no load exceeds 3 us (Design failures, Release
+with 2 nF of domain capacitance). The sweep
+goes on to 20 nF to show the trend beyond that range.
+
 .. list-table:: Agreement with the model bench
    :header-rows: 1
 
@@ -537,25 +536,25 @@ same card, and stops if they differ by more than 0.01 deg or 0.1 mV.
      - Undershoot, sweep (mV)
      - Undershoot, model bench (mV)
    * - tt
-     - 68.69
-     - 68.69
-     - 97.99
-     - 97.99
+     - 69.87
+     - 69.87
+     - 98.47
+     - 98.47
    * - ss_cold
-     - 73.70
-     - 73.70
-     - 90.29
-     - 90.29
+     - 74.59
+     - 74.59
+     - 90.85
+     - 90.85
    * - ff_hot
-     - 62.80
-     - 62.80
-     - 110.21
-     - 110.21
+     - 64.11
+     - 64.11
+     - 110.66
+     - 110.66
    * - ff_hot_high
-     - 70.90
-     - 70.90
-     - 113.09
-     - 113.09
+     - 72.00
+     - 72.00
+     - 113.77
+     - 113.77
 
 .. list-table:: Phase margin, no load (deg)
    :header-rows: 1
@@ -566,45 +565,45 @@ same card, and stops if they differ by more than 0.01 deg or 0.1 mV.
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 92.2
-     - 95.3
-     - 88.3
-     - 93.4
+     - 92.7
+     - 95.7
+     - 88.9
+     - 94.0
    * - 0.2 nF
-     - 86.1
-     - 89.8
-     - 81.4
-     - 87.6
+     - 86.8
+     - 90.4
+     - 82.3
+     - 88.4
    * - 0.5 nF
-     - 78.3
-     - 82.8
-     - 72.9
-     - 80.2
+     - 79.3
+     - 83.5
+     - 74.1
+     - 81.2
    * - 1 nF
-     - 68.7
-     - 73.7
-     - 62.8
-     - 70.9
+     - 69.9
+     - 74.6
+     - 64.1
+     - 72.0
    * - 2 nF
-     - 56.8
-     - 62.0
-     - 50.9
-     - 59.1
+     - 58.1
+     - 63.1
+     - 52.2
+     - 60.3
    * - 5 nF
-     - 41.0
-     - 45.6
-     - 36.0
-     - 42.9
+     - 42.2
+     - 46.7
+     - 37.1
+     - 44.1
    * - 10 nF
-     - 30.8
-     - 34.5
-     - 26.8
-     - 32.3
+     - 31.8
+     - 35.6
+     - 27.6
+     - 33.4
    * - 20 nF
-     - 22.8
-     - 25.7
-     - 19.8
-     - 24.0
+     - 23.6
+     - 26.5
+     - 20.4
+     - 24.8
 
 .. list-table:: Phase margin, 4 mA (deg)
    :header-rows: 1
@@ -615,45 +614,45 @@ same card, and stops if they differ by more than 0.01 deg or 0.1 mV.
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 98.3
-     - 101.3
-     - 94.3
-     - 99.7
-   * - 0.2 nF
-     - 97.6
-     - 100.8
-     - 93.4
-     - 99.1
-   * - 0.5 nF
-     - 96.6
-     - 100.0
-     - 92.1
-     - 98.3
-   * - 1 nF
-     - 94.9
      - 98.7
-     - 89.8
-     - 96.8
-   * - 2 nF
-     - 91.6
-     - 96.2
-     - 85.5
+     - 101.7
+     - 94.7
+     - 100.2
+   * - 0.2 nF
+     - 98.1
+     - 101.2
      - 93.9
+     - 99.7
+   * - 0.5 nF
+     - 97.1
+     - 100.4
+     - 92.6
+     - 98.8
+   * - 1 nF
+     - 95.4
+     - 99.1
+     - 90.4
+     - 97.4
+   * - 2 nF
+     - 92.2
+     - 96.6
+     - 86.3
+     - 94.6
    * - 5 nF
-     - 82.6
-     - 88.9
-     - 74.4
-     - 85.9
+     - 83.5
+     - 89.5
+     - 75.5
+     - 86.7
    * - 10 nF
-     - 71.4
-     - 79.1
-     - 62.0
-     - 75.4
+     - 72.5
+     - 79.9
+     - 63.3
+     - 76.4
    * - 20 nF
-     - 57.9
-     - 66.0
-     - 48.7
-     - 62.0
+     - 59.2
+     - 67.0
+     - 50.0
+     - 63.2
 
 .. list-table:: Unity-gain frequency, no load (MHz)
    :header-rows: 1
@@ -664,45 +663,45 @@ same card, and stops if they differ by more than 0.01 deg or 0.1 mV.
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 0.564
-     - 0.473
-     - 0.663
-     - 0.424
-   * - 0.2 nF
-     - 0.550
-     - 0.462
-     - 0.645
-     - 0.414
-   * - 0.5 nF
-     - 0.521
-     - 0.441
-     - 0.607
-     - 0.394
-   * - 1 nF
-     - 0.469
-     - 0.401
      - 0.543
-     - 0.357
-   * - 2 nF
+     - 0.459
+     - 0.630
+     - 0.413
+   * - 0.2 nF
+     - 0.530
+     - 0.450
+     - 0.615
+     - 0.403
+   * - 0.5 nF
+     - 0.503
+     - 0.429
+     - 0.581
+     - 0.384
+   * - 1 nF
+     - 0.455
      - 0.391
-     - 0.338
-     - 0.449
-     - 0.300
+     - 0.522
+     - 0.349
+   * - 2 nF
+     - 0.380
+     - 0.330
+     - 0.433
+     - 0.293
    * - 5 nF
-     - 0.278
-     - 0.242
-     - 0.316
-     - 0.215
+     - 0.270
+     - 0.236
+     - 0.306
+     - 0.210
    * - 10 nF
-     - 0.205
-     - 0.179
-     - 0.232
-     - 0.159
+     - 0.199
+     - 0.175
+     - 0.225
+     - 0.155
    * - 20 nF
-     - 0.148
-     - 0.129
-     - 0.168
-     - 0.115
+     - 0.144
+     - 0.126
+     - 0.163
+     - 0.112
 
 .. list-table:: Unity-gain frequency, 4 mA (MHz)
    :header-rows: 1
@@ -713,55 +712,57 @@ same card, and stops if they differ by more than 0.01 deg or 0.1 mV.
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 0.531
-     - 0.443
-     - 0.630
-     - 0.401
+     - 0.512
+     - 0.431
+     - 0.599
+     - 0.391
    * - 0.2 nF
-     - 0.531
-     - 0.443
-     - 0.629
-     - 0.401
+     - 0.512
+     - 0.431
+     - 0.599
+     - 0.390
    * - 0.5 nF
-     - 0.531
-     - 0.443
-     - 0.629
-     - 0.401
+     - 0.512
+     - 0.431
+     - 0.598
+     - 0.390
    * - 1 nF
-     - 0.530
-     - 0.442
-     - 0.627
-     - 0.400
+     - 0.511
+     - 0.430
+     - 0.596
+     - 0.390
    * - 2 nF
-     - 0.526
-     - 0.440
-     - 0.619
-     - 0.398
-   * - 5 nF
-     - 0.503
+     - 0.507
      - 0.428
-     - 0.580
-     - 0.385
+     - 0.590
+     - 0.387
+   * - 5 nF
+     - 0.487
+     - 0.416
+     - 0.555
+     - 0.375
    * - 10 nF
-     - 0.455
-     - 0.397
-     - 0.508
-     - 0.353
+     - 0.441
+     - 0.387
+     - 0.488
+     - 0.345
    * - 20 nF
-     - 0.376
-     - 0.338
-     - 0.408
-     - 0.298
+     - 0.365
+     - 0.330
+     - 0.394
+     - 0.291
 
 With no load the margin falls with the follower's pole, which the domain's
-capacitance lowers towards the unity-gain frequency: it stays at 50 deg or more
-up to 2 nF at every corner (50.9 deg at ff_hot, the least), and falls to 36.0
-to 45.6 deg at 5 nF and 19.8 to 25.7 deg at 20 nF. At 4 mA the follower's pole
-lies higher, and the margin stays at 48.7 deg or more up to 20 nF. The model's
-margin at 1 nF with no load lies 0.3 to 1.4 deg over the transistors' (README,
-Model). The transistors' own margin with no load and 2 nF, from the same deck
-on the schematic beside the model bench's runs (not by the sweep), was 56.1,
-61.2, 50.7 and 57.6 deg at tt, ss_cold, ff_hot and ff_hot_high.
+capacitance lowers towards the unity-gain frequency. It stays at 52 deg or
+more up to 2 nF at every corner (52.2 deg at ff_hot, the least), and falls to
+37.1 to 46.7 deg at 5 nF and 20.4 to 26.5 deg at 20 nF. At 4 mA the follower's
+pole lies higher, and the margin stays at 50.0 deg or more up to 20 nF. The
+model's margin at 1 nF with no load lies 0.30 to 1.54 deg over the
+transistors' (README, Model). The transistors' own margin with no load and
+2 nF, from the loop bench of run S on the extracted core (not by the sweep), is
+57.18, 59.94, 54.02 and 56.44 deg at tt, ss_cold, ff_hot and ff_hot_high. The
+model's margin there lies 0.9 to 3.9 deg over the transistors' at tt, ss_cold
+and ff_hot_high, and 1.8 deg under them at ff_hot.
 
 .. list-table:: Undershoot, 0.5 to 4 mA in 1 ns (mV)
    :header-rows: 1
@@ -772,45 +773,45 @@ on the schematic beside the model bench's runs (not by the sweep), was 56.1,
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 98.0
-     - 90.3
-     - 110.2
-     - 113.1
-   * - 0.2 nF
-     - 96.5
-     - 89.2
-     - 108.1
-     - 111.5
-   * - 0.5 nF
-     - 94.1
-     - 87.3
-     - 104.7
-     - 108.8
-   * - 1 nF
-     - 90.1
-     - 84.2
-     - 99.3
-     - 104.6
-   * - 2 nF
-     - 83.5
-     - 78.8
+     - 98.5
      - 90.8
-     - 97.4
+     - 110.7
+     - 113.8
+   * - 0.2 nF
+     - 97.1
+     - 89.8
+     - 108.6
+     - 112.2
+   * - 0.5 nF
+     - 94.7
+     - 87.9
+     - 105.3
+     - 109.6
+   * - 1 nF
+     - 90.8
+     - 84.9
+     - 100.1
+     - 105.4
+   * - 2 nF
+     - 84.3
+     - 79.6
+     - 91.7
+     - 98.3
    * - 5 nF
-     - 70.9
-     - 68.1
-     - 75.5
-     - 83.4
+     - 71.8
+     - 68.9
+     - 76.6
+     - 84.4
    * - 10 nF
-     - 59.9
-     - 58.3
-     - 62.9
-     - 71.0
+     - 60.8
+     - 59.2
+     - 64.0
+     - 72.0
    * - 20 nF
-     - 49.2
-     - 48.5
-     - 51.0
-     - 58.8
+     - 50.0
+     - 49.3
+     - 52.0
+     - 59.7
 
 .. list-table:: Settling to within 10 mV after the release from 4 to 0.5 mA (us)
    :header-rows: 1
@@ -821,45 +822,45 @@ on the schematic beside the model bench's runs (not by the sweep), was 56.1,
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 0.91
-     - 1.11
-     - 0.75
-     - 1.31
+     - 0.97
+     - 1.17
+     - 0.80
+     - 1.39
    * - 0.2 nF
-     - 0.91
-     - 1.10
-     - 0.74
-     - 1.30
-   * - 0.5 nF
-     - 0.90
-     - 1.10
-     - 0.73
-     - 1.29
-   * - 1 nF
-     - 0.87
-     - 1.08
-     - 0.64
-     - 1.27
-   * - 2 nF
+     - 0.96
+     - 1.16
      - 0.79
-     - 0.99
-     - 0.69
-     - 1.12
+     - 1.38
+   * - 0.5 nF
+     - 0.95
+     - 1.16
+     - 0.78
+     - 1.37
+   * - 1 nF
+     - 0.93
+     - 1.14
+     - 0.70
+     - 1.35
+   * - 2 nF
+     - 0.82
+     - 1.05
+     - 0.72
+     - 1.19
    * - 5 nF
-     - 1.03
-     - 1.13
-     - 1.74
-     - 1.34
+     - 1.07
+     - 1.17
+     - 1.76
+     - 1.38
    * - 10 nF
-     - 2.63
-     - 1.50
-     - 2.65
-     - 3.29
+     - 2.66
+     - 1.54
+     - 2.72
+     - 3.31
    * - 20 nF
-     - 4.01
-     - 4.11
-     - 3.92
-     - 5.03
+     - 4.09
+     - 4.17
+     - 4.02
+     - 5.12
 
 .. list-table:: Overshoot after the release from 4 to 0.5 mA (mV)
    :header-rows: 1
@@ -870,45 +871,45 @@ on the schematic beside the model bench's runs (not by the sweep), was 56.1,
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 98.2
-     - 90.7
-     - 110.0
-     - 112.8
+     - 98.7
+     - 91.2
+     - 110.5
+     - 113.5
    * - 0.2 nF
-     - 94.1
-     - 87.4
-     - 104.5
-     - 108.3
+     - 94.7
+     - 88.0
+     - 105.1
+     - 109.1
    * - 0.5 nF
-     - 89.0
-     - 83.3
-     - 97.9
-     - 102.8
+     - 89.7
+     - 83.9
+     - 98.7
+     - 103.6
    * - 1 nF
-     - 82.6
-     - 77.9
-     - 90.0
-     - 95.8
+     - 83.4
+     - 78.7
+     - 90.9
+     - 96.7
    * - 2 nF
-     - 74.0
-     - 70.6
-     - 79.7
-     - 86.3
-   * - 5 nF
-     - 60.7
-     - 58.7
-     - 64.3
+     - 74.9
      - 71.4
+     - 80.7
+     - 87.3
+   * - 5 nF
+     - 61.5
+     - 59.5
+     - 65.3
+     - 72.3
    * - 10 nF
-     - 50.5
-     - 49.4
-     - 52.8
-     - 59.7
+     - 51.2
+     - 50.1
+     - 53.7
+     - 60.6
    * - 20 nF
-     - 41.0
-     - 40.5
-     - 42.4
-     - 48.8
+     - 41.7
+     - 41.2
+     - 43.2
+     - 49.5
 
 .. list-table:: Settling to within 10 mV after the release from 4 mA to none (us)
    :header-rows: 1
@@ -919,45 +920,45 @@ on the schematic beside the model bench's runs (not by the sweep), was 56.1,
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 1.11
-     - 1.38
-     - 0.88
-     - 1.58
-   * - 0.2 nF
-     - 1.07
-     - 1.34
-     - 0.83
-     - 1.52
-   * - 0.5 nF
-     - 0.88
-     - 1.17
-     - 0.71
-     - 1.27
-   * - 1 nF
-     - 1.00
      - 1.18
+     - 1.46
+     - 0.94
+     - 1.68
+   * - 0.2 nF
+     - 1.14
+     - 1.43
+     - 0.89
+     - 1.63
+   * - 0.5 nF
+     - 0.94
+     - 1.27
+     - 0.75
+     - 1.40
+   * - 1 nF
+     - 1.03
+     - 1.22
      - 1.41
-     - 1.33
+     - 1.37
    * - 2 nF
-     - 2.47
+     - 2.50
      - 2.75
-     - 2.22
-     - 3.19
+     - 2.25
+     - 3.21
    * - 5 nF
-     - 4.55
-     - 5.25
-     - 4.83
-     - 5.82
+     - 4.62
+     - 5.32
+     - 4.81
+     - 5.90
    * - 10 nF
-     - 8.70
-     - 8.44
-     - 7.72
-     - 11.25
+     - 8.77
+     - 8.57
+     - 7.87
+     - 11.34
    * - 20 nF
-     - 13.71
-     - 15.78
-     - 14.96
-     - 17.71
+     - 13.95
+     - 15.98
+     - 15.21
+     - 17.97
 
 .. list-table:: Overshoot after the release from 4 mA to none (mV)
    :header-rows: 1
@@ -968,53 +969,60 @@ on the schematic beside the model bench's runs (not by the sweep), was 56.1,
      - ff_hot
      - ff_hot_high
    * - 0 nF
-     - 137.4
-     - 128.7
-     - 151.1
-     - 159.1
+     - 138.1
+     - 129.5
+     - 151.9
+     - 160.0
    * - 0.2 nF
-     - 128.5
-     - 121.2
-     - 140.1
-     - 149.3
+     - 129.4
+     - 122.2
+     - 141.1
+     - 150.5
    * - 0.5 nF
-     - 119.2
-     - 113.2
-     - 128.8
-     - 139.0
+     - 120.2
+     - 114.2
+     - 130.0
+     - 140.2
    * - 1 nF
-     - 108.7
-     - 104.0
-     - 116.4
-     - 127.2
+     - 109.8
+     - 105.2
+     - 117.7
+     - 128.6
    * - 2 nF
-     - 95.8
-     - 92.6
-     - 101.5
-     - 112.7
+     - 96.9
+     - 93.7
+     - 102.9
+     - 114.0
    * - 5 nF
-     - 77.1
-     - 75.5
-     - 80.6
-     - 91.4
+     - 78.2
+     - 76.6
+     - 81.9
+     - 92.6
    * - 10 nF
-     - 63.3
-     - 62.7
-     - 65.5
-     - 75.5
+     - 64.4
+     - 63.6
+     - 66.7
+     - 76.6
    * - 20 nF
-     - 50.8
-     - 50.7
-     - 52.0
-     - 61.0
+     - 51.7
+     - 51.5
+     - 53.1
+     - 61.9
 
 More capacitance lowers the undershoot and the overshoot, and lengthens the
 settling after the release. After the release to 0.5 mA the rail settles within
-1.74 us up to 5 nF, within 3.29 us at 10 nF and within 5.03 us at 20 nF. After
-the release to no load only the bleeder discharges the rail once the follower
-is off, so from 1 nF on the settling grows with the capacitance: within 1.58 us up to 1 nF,
-3.19 us at 2 nF, 5.82 us at 5 nF, 11.25 us at 10 nF and 17.71 us at 20 nF, each
+1.39 us up to 1 nF, within 1.76 us up to 5 nF (ff_hot), within 3.31 us at
+10 nF and within 5.12 us at 20 nF. After the release to no load only the
+bleeder discharges the rail once the follower is off, so beyond 1 nF the
+settling grows with the capacitance. It is within 1.68 us up to 1 nF, and
+3.21 us at 2 nF, 5.90 us at 5 nF, 11.34 us at 10 nF and 17.97 us at 20 nF, each
 the most at ff_hot_high.
+
+Near the top of the supported range the model can understate this settling.
+With 1 nF the transistor step bench of run S settles after the release to no
+load in 1.035, 1.258, 1.335 and 2.153 us at tt, ss_cold, ff_hot and
+ff_hot_high, against the model's 1.03, 1.22, 1.41 and 1.37 us, which is
+0.78 us short at ff_hot_high.
 
 Range of the step model
 -----------------------
@@ -1029,6 +1037,6 @@ follower fit, are outside the model's validity, because there the transistor
 OTA would run into the supply while the model's would not.
 
 The model's gate is the core's GATE, whose level the fit measures (README,
-Model): under 4 mA it settles at 0.998 V at tt, 1.092 V at ss_cold, 0.861 V
-at ff_hot and 0.860 V at ff_hot_high, within 1 mV of the core's. The model
+Model): under 4 mA it settles at 0.998 V at tt, 1.093 V at ss_cold, 0.862 V
+at ff_hot and 0.861 V at ff_hot_high, within 1.1 mV of the core's. The model
 shows where the gate sits, but not the mirror's headroom under it.
