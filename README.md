@@ -62,7 +62,7 @@ The regulator's rows come from one whole run of `signoff run signoff/khoquietrai
 | model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 44.25 | 43.01 | 45.46 | 43.87 | 43.16 |
 | model_psrr_1m, 4 mA, from the model (stretch) | model | at least 30 dB | 21.8 | 21.5 | 22.0 | 21.3 | 21.4 |
 
-Every row is met at every corner, and khoquietrail's sign-off ends in SIGNOFF PASS. The stretch row model_psrr_1m is unmet and printed, gates nothing, and stays in `signoff/pending` with its three recorded attempts, beside the current limit of the last review, which is not built yet, and the one crossing listed below. The step bench runs six regulators (from 0.5 mA and from no load, each with no domain capacitance, 200 pF and 1 nF), and the loop bench eight (no load and 4 mA, each with no domain capacitance, 200 pF, 1 nF and 2 nF). {TIMES}
+Every row is met at every corner, and khoquietrail's sign-off ends in SIGNOFF PASS. The stretch row model_psrr_1m is unmet and printed, gates nothing, and stays in `signoff/pending` with its three recorded attempts, beside the current limit of the last review, which is not built yet, and the one crossing listed below. The step bench runs six regulators (from 0.5 mA and from no load, each with no domain capacitance, 200 pF and 1 nF), and the loop bench eight (no load and 4 mA, each with no domain capacitance, 200 pF, 1 nF and 2 nF). main_rejection_10k took 15 min 1 s of run S, beside the other benches on eight cores, and the whole of `.ci/run` took 20 min 24 s, so the bench's time-out stays at 30 minutes. Run S was made on commit ec99ee4; its values.csv equals that of the whole run before it (on 7b0bc5a, whose mirror fault stopped the model bench, Design failures, Model bench stopped by the mirror fault), from which the plots and the sweeps were drawn.
 
 The drawn core alone is signed off by `signoff run signoff/core.toml` (run C, within run S): zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (81 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 46.5, 45.4, 47.4 and 46.1 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts), and the mirror fault by model_rejection_10k (Model, below). tests/test_layout.py checks what LVS cannot see: every tap and n-well of the drawing reaches a port, and every well, tap, diffusion and MIM plate lies at least 2 um inside the boundary. A planted copy with the follower ring's tie removed (tests/cases/ring_untied.patch) passes DRC and LVS and fails that test.
 
@@ -150,7 +150,7 @@ The figures below are from the model bench of run S, fitted from the extracted c
 
 The fitted cc, czero and rz lie within 17 % of the drawn 14.5 pF, 20 pF and 11.7 kOhm at tt and move with the corners' MIM and res_high_po spreads, and itail lies near the 11.5 uA tail, although no design value enters the fit. On the schematic's fits, within the fit's bands the loop and GATE records agree within 0.6 dB and 6 deg from 10 kHz to 3 MHz at every corner, and within 0.2 dB below 10 kHz at tt and ss_cold. At ff_hot and ff_hot_high the gate's conductance with no load is some 30 % above that at 4 mA (the OTA's output conductance falls as the gate rises), which one go cannot follow, so below 10 kHz the loop records there are off by up to 1.4 dB and 4 deg. The largest misfit is the supply's injection into GATE above 300 kHz (up to 2.8 dB and 16 deg near 1 to 3 MHz), where the transistors' injection rises and turns with the mirror's node and the model has only gin and cgd5; it lies under the follower's own drain path there, so the rejection at 1 MHz still agrees within 0.4 dB. The model's follower is 4 to 9 % stiffer at no load (gss, the EKV curve cannot match the native device's slope at both 0.2 and 4 mA) than the transistors', which is most of why its margin with 1 nF runs 0.3 to 1.5 deg high (run S). The OTA's phase above 3 MHz (the pair's own feedthrough) is outside the model.
 
-The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. On the schematic, in a scratch copy of the repository with the patch applied (schematic, signoff sim at tt and ss_cold), the refitted model has gin of 7.7 and 6.5 uS and model_rejection_10k falls to 22.77 and 20.93 dB, so the fault is caught; model_agreement still holds there (0.49 and 0.53 dB).
+The mirror fault (tests/faults/mirror.patch) draws the OTA's PMOS mirror at 0.35 um, the kit's shortest length for pfet_01v8_lvt, in ip/ota.spice and layout/core.py alike. The sign-off rebuilds and extracts that core and reruns the model bench: gin rises to 7.7, 6.5, 9.5 and 7.5 uS and model_rejection_10k falls to 22.77, 20.91, 22.56 and 21.74 dB at tt, ss_cold, ff_hot and ff_hot_high (run S), so the fault is caught at every corner, while model_agreement still holds there (0.05 to 0.58 dB).
 
 The model's long records, rejection under the clocked domain from 1 kHz to 1 MHz, load steps of several sizes, and phase margin, unity-gain frequency, undershoot and settling after the release against domain capacitance from 0 to 20 nF at every corner, are `make sweeps` (doc/sweeps.rst).
 
