@@ -8,12 +8,11 @@ import numpy as np
 from measure import post, wrdata
 from measure.edges import crossings
 from measure.periods import average
-from measure.settle import settle_time
+from measure.settle import LEVEL_WINDOW, dip, settle_time
 from measure.wrdata import DataError
 
 STEP_HIGH = 1.8
 BAND = 0.01
-LEVEL_WINDOW = 0.5e-6
 
 # rails of the deck, in the order of step.dat
 LABELS = ("from 0.5 mA, domain alone", "from 0.5 mA, 200 pF of domain capacitance",
@@ -38,18 +37,17 @@ def figures(time, step, vout):
         raise DataError(f"step: the record ends {(time[-1] - down) * 1e6:.3g} us after the release, too soon to settle")
 
     # each window starts at the sample before its edge, so that settle_time sees the edge inside
-    before = average(time, vout, up - LEVEL_WINDOW, up)
+    undershoot = dip(time, vout, up, down, LEVEL_WINDOW)
     first = np.searchsorted(time, up, side="right") - 1
     plateau = (np.arange(time.size) >= first) & (time <= down)
     loaded = average(time, vout, down - LEVEL_WINDOW, down)
-    undershoot = before - vout[plateau].min()
     recovery = settle_time(time[plateau], vout[plateau], loaded, BAND, up)
 
     released = np.arange(time.size) >= np.searchsorted(time, down, side="right") - 1
     final = average(time, vout, time[-1] - LEVEL_WINDOW, time[-1])
     overshoot = vout[released].max() - final
     settling = settle_time(time[released], vout[released], final, BAND, down)
-    return max(undershoot, 0.0), recovery, max(overshoot, 0.0), settling
+    return undershoot, recovery, max(overshoot, 0.0), settling
 
 
 def main(folder):

@@ -1,5 +1,6 @@
 import numpy as np
 
+from measure.periods import average
 from measure.wrdata import DataError, record
 
 
@@ -26,3 +27,24 @@ def settle_time(time, signal, final, band, start):
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     entered = time[last] + fraction * (time[last + 1] - time[last])
     return max(0.0, entered - start)
+
+
+# window of the level before a load edge
+LEVEL_WINDOW = 0.5e-6
+
+
+def dip(time, signal, edge, end, window=LEVEL_WINDOW):
+    """How far `signal` falls below its mean over `window` before `edge`, from the edge to `end`.
+
+    The lowest point is taken from the sample before the edge, so that a
+    sample on the edge itself is seen. A signal that only rises gives zero.
+    """
+    time, signal = record(time, signal, "dip")
+    if time[0] > edge - window:
+        raise DataError("dip: the record starts too late for the level before the edge")
+    before = average(time, signal, edge - window, edge)
+    first = np.searchsorted(time, edge, side="right") - 1
+    under = (np.arange(time.size) >= first) & (time <= end)
+    if not under.any():
+        raise DataError("dip: no sample from the edge to the end")
+    return max(before - float(signal[under].min()), 0.0)

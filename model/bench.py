@@ -11,8 +11,8 @@ import numpy as np
 
 from measure import wrdata
 from measure.edges import crossings
-from measure.periods import average
 from measure.phase import phase_margin
+from measure.settle import dip
 from measure.tone import tone
 from measure.wrdata import DataError
 from model import fit
@@ -29,8 +29,6 @@ SLEW_ROUNDS = 12
 SLEW_AGREEMENT = 0.005
 # rounds of plain scaling before the secant takes over; a rise that grows slower than the tail needs the secant
 SLEW_SCALED = 6
-# window of the level before a load edge, as in benches/step.py
-LEVEL_WINDOW = 0.5e-6
 
 # lines of an ngspice log that void a run
 FAILURES = ("error", "fatal", "unrecognized parameter", "out of bounds", "singular", "timestep too small", "source stepping failed")
@@ -380,15 +378,10 @@ def read_margin(folder):
     return freq.real if np.iscomplexobj(freq) else freq, -sensed / injected
 
 
-def margin(freq, gain):
-    """Phase margin in degrees and unity-gain frequency in Hz of a loop gain T = -returned / injected."""
-    return phase_margin(freq, gain)
-
-
 def compare_margins(model, transistors):
     """Phase margins of the model and the transistors, each (frequency, loop gain), and the magnitude of their difference."""
-    modelled, modelled_unity = margin(*model)
-    measured, measured_unity = margin(*transistors)
+    modelled, modelled_unity = phase_margin(*model)
+    measured, measured_unity = phase_margin(*transistors)
     return {
         "model": modelled,
         "transistors": measured,
@@ -423,27 +416,17 @@ def read_step(folder):
 
 
 def undershoot(time, drive, rail):
-    """Undershoot in volts of the rail under the load's rising edge, as benches/step.py takes it.
+    """Undershoot in volts of the rail under the load's rising edge, as the step bench takes it.
 
-    The level is the mean over LEVEL_WINDOW before the edge, and the lowest
-    rail is taken from the edge to the load's release, or to the record's end.
+    The lowest rail is taken from the edge to the load's release, or to the
+    record's end.
     """
-    time, rail = wrdata.record(time, rail, "undershoot")
     time, drive = wrdata.record(time, drive, "undershoot")
     up = crossings(time, drive, STEP_DRIVE / 2, rising=True)
     if up.size != 1:
         raise DataError(f"undershoot: expected one rising load edge, found {up.size}")
-    up = up[0]
     down = crossings(time, drive, STEP_DRIVE / 2, rising=False)
-    end = down[0] if down.size else time[-1]
-    if time[0] > up - LEVEL_WINDOW:
-        raise DataError("undershoot: the record starts too late for the level before the edge")
-    before = average(time, rail, up - LEVEL_WINDOW, up)
-    first = np.searchsorted(time, up, side="right") - 1
-    loaded = (np.arange(time.size) >= first) & (time <= end)
-    if not loaded.any():
-        raise DataError("undershoot: no sample under the load")
-    return max(before - float(rail[loaded].min()), 0.0)
+    return dip(time, rail, up[0], down[0] if down.size else time[-1])
 
 
 def compare_undershoots(model, transistors):

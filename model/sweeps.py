@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 from measure import wrdata  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.periods import average  # noqa: E402
+from measure.phase import phase_margin  # noqa: E402
+from measure.settle import LEVEL_WINDOW  # noqa: E402
 from measure.tone import POINTS, tone  # noqa: E402
 from measure.wrdata import DataError  # noqa: E402
 from model import bench  # noqa: E402
@@ -186,7 +188,7 @@ def step_run(folder, model, vdd, temp, low, high):
 
 def margin_run(folder, core, vdd, temp, capacitance, load):
     """Phase margin in degrees and unity-gain frequency in Hz of the model in the regulator's wiring."""
-    return bench.margin(*bench.loop_gain(folder, core, vdd, temp, capacitance, load))
+    return phase_margin(*bench.loop_gain(folder, core, vdd, temp, capacitance, load))
 
 
 def settled(time, rail):
@@ -239,12 +241,12 @@ def step_record(path):
     figures = step_figures(time, step, vout)
     up = crossings(time, step, STEP.STEP_HIGH / 2, rising=True)[0]
     down = crossings(time, step, STEP.STEP_HIGH / 2, rising=False)[0]
-    settled = average(time, gate, down - STEP.LEVEL_WINDOW, down)
+    settled = average(time, gate, down - LEVEL_WINDOW, down)
     return (*figures, float(gate[(time >= up) & (time <= down)].max() - settled))
 
 
 # rails of the transistor step bench's step.dat, the first from 0.5 mA with the domain alone
-STEP_RAILS = len(getattr(STEP, "LABELS", range(4)))
+STEP_RAILS = len(STEP.LABELS)
 
 
 def transistor_step(folder):
@@ -256,7 +258,7 @@ def transistor_step(folder):
 def bench_figures(folder):
     """The model bench's own phase margin at MARGIN_DOMAIN, no load, and undershoot of its step, on the same card."""
     folder = Path(folder)
-    margin = bench.margin(*bench.read_margin(folder / "margin_model"))[0]
+    margin = phase_margin(*bench.read_margin(folder / "margin_model"))[0]
     undershoot = bench.undershoot(*bench.read_step(folder / "step_model"))
     return margin, undershoot
 

@@ -7,6 +7,7 @@ from string import Template
 import numpy as np
 import pytest
 
+from measure.phase import phase_margin
 from measure.wrdata import DataError
 from model import bench, fit
 
@@ -294,7 +295,7 @@ FREQ = np.logspace(2, np.log10(300e6), 1601)
 
 def test_margin_of_a_known_loop():
     loop, margin, unity = two_poles(FREQ, 300.0, 2e3, 1.5e6)
-    measured, found = bench.margin(FREQ, loop)
+    measured, found = phase_margin(FREQ, loop)
     assert measured == pytest.approx(margin, abs=0.02)
     assert found == pytest.approx(unity, rel=1e-3)
 
@@ -338,7 +339,7 @@ def test_margin_record_read(tmp_path):
     injected = np.full(FREQ.shape, 1.0 + 0j)
     (tmp_path / "margin.txt").write_text(margin_rows(FREQ, injected, -loop * injected))
     freq, read = bench.read_margin(tmp_path)
-    assert bench.margin(freq, read)[0] == pytest.approx(margin, abs=0.02)
+    assert phase_margin(freq, read)[0] == pytest.approx(margin, abs=0.02)
 
 
 def test_margin_record_missing_or_garbled_fails(tmp_path):
@@ -353,7 +354,7 @@ def test_margin_record_missing_or_garbled_fails(tmp_path):
         bench.read_margin(tmp_path)
     # a loop that never reaches unity in the sweep has no margin
     with pytest.raises(DataError):
-        bench.margin(FREQ, np.full(FREQ.shape, 300.0 + 0j))
+        phase_margin(FREQ, np.full(FREQ.shape, 300.0 + 0j))
 
 
 # the steady droop under the load in step_record, which adds to its dip

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settle import settle_time
+from measure.settle import dip, settle_time
 from measure.wrdata import DataError
 
 
@@ -60,3 +60,37 @@ def test_start_outside_record_fails():
     time, signal = exponential(1e-6, 2e-6)
     with pytest.raises(DataError, match="outside"):
         settle_time(time, signal, 1.0, 0.01, 30e-6)
+
+
+def step_dip(depth, start=1.0):
+    # flat, then a dip of `depth` at 3 us that recovers by 4 us, sampled every 10 ns
+    time = np.arange(0, 10e-6 + 1e-12, 10e-9)
+    signal = start - depth * np.clip(1 - np.abs(time - 3e-6) / 1e-6, 0, None)
+    return time, signal
+
+
+def test_dip_of_a_known_fall():
+    time, signal = step_dip(0.1)
+    assert dip(time, signal, 2e-6, 8e-6) == pytest.approx(0.1, abs=1e-9)
+    assert dip(time, *step_dip(0.2)[1:], 2e-6, 8e-6) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_dip_of_a_rise_is_zero():
+    time, signal = step_dip(-0.1)
+    assert dip(time, signal, 2e-6, 8e-6) == 0.0
+
+
+def test_dip_only_counts_from_the_edge_to_the_end():
+    time, signal = step_dip(0.1)
+    assert dip(time, signal, 5e-6, 8e-6) == pytest.approx(0.0, abs=1e-9)
+    assert dip(time, signal, 1e-6, 2.5e-6) == pytest.approx(0.05, abs=1e-9)
+
+
+def test_dip_fails_on_a_late_record_or_a_garbled_signal():
+    time, signal = step_dip(0.1)
+    with pytest.raises(DataError, match="too late"):
+        dip(time, signal, 0.2e-6, 8e-6)
+    broken = signal.copy()
+    broken[100] = np.nan
+    with pytest.raises(DataError):
+        dip(time, broken, 2e-6, 8e-6)

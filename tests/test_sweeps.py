@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure.phase import phase_margin
 from measure.tone import tone
 from measure.wrdata import DataError
 from model import bench, sweeps
@@ -393,7 +394,7 @@ def test_capacitance_sweep_of_the_model_agrees_with_its_bench(tmp_path):
     _, params = sweeps.read_model(CARD.parent)
     core = bench.model_core(tmp_path, params)
     margin, unity = sweeps.margin_run(tmp_path / "margin", core, 1.8, 27.0, bench.MARGIN_DOMAIN, 0.0)
-    reference = bench.margin(*bench.loop_gain(tmp_path / "reference", core, 1.8, 27.0, bench.MARGIN_DOMAIN))
+    reference = phase_margin(*bench.loop_gain(tmp_path / "reference", core, 1.8, 27.0, bench.MARGIN_DOMAIN))
     assert (margin, unity) == pytest.approx(reference)
     # more domain capacitance lowers the follower's pole and the margin with it
     assert sweeps.margin_run(tmp_path / "heavy", core, 1.8, 27.0, 10e-9, 0.0)[0] < margin - 10
