@@ -616,3 +616,24 @@ takes over, for up to twelve rounds. The fault now gives 22.56 and 21.74 dB at
 ff_hot and ff_hot_high (model bench on a patched copy, extracted core). The
 unfaulted fits meet the core's rise within the six rounds of scaling, so
 their figures are unchanged.
+
+Model's drain term at its bound
+-------------------------------
+
+With the compensation split and GATE fitted, the follower's linear drain term
+(1 + lambda5 (VDD - VOUT)) ran to its bound in the fit, because the native
+device's output conductance at 4 mA is more than a linear term about 0 V of
+drain voltage can give. The term is now exp(lambda5 (VDD - VOUT - (vdd0 -
+vout0))) about the fit's operating point, and a separate cout holds the core's
+own capacitance on VOUT (model bench on the schematic at the four corners).
+
+Gate conductance that follows the gate
+--------------------------------------
+
+At ff_hot and ff_hot_high the gate's conductance with no load is some 30 %
+above that at 4 mA, which one go cannot follow, so below 10 kHz the loop
+records there are off by up to 1.4 dB. A go that moves with GATE's level was
+tried. The model's DC operating point then failed to converge in the fit's
+decks, and the predicted figures did not improve, so the single go about the
+fit's operating point was kept and the misfit is stated in the README's Model
+section (model bench on the schematic).
