@@ -62,7 +62,7 @@ The regulator's rows come from one whole run of `signoff run signoff/khoquietrai
 | model_rejection_10k, domain clocked at 5 MHz, from the model | model | at least 40 dB | 44.25 | 43.01 | 45.46 | 43.87 | 43.16 |
 | model_psrr_1m, 4 mA, from the model (stretch) | model | at least 30 dB | 21.8 | 21.5 | 22.0 | 21.3 | 21.4 |
 
-Every row is met at every corner, and khoquietrail's sign-off ends in SIGNOFF PASS. The stretch row model_psrr_1m is unmet and printed, gates nothing, and stays in `signoff/pending` with its three recorded attempts, beside the current limit of the last review, which is not built yet, and the one crossing listed below. The step bench runs six regulators (from 0.5 mA and from no load, each with no domain capacitance, 200 pF and 1 nF), and the loop bench eight (no load and 4 mA, each with no domain capacitance, 200 pF, 1 nF and 2 nF). main_rejection_10k took 15 min 1 s of run S, beside the other benches on eight cores, and the whole of `.ci/run` took 20 min 24 s, so the bench's time-out stays at 30 minutes. Run S was made on commit ec99ee4; its values.csv equals that of the whole run before it (on 7b0bc5a, whose mirror fault stopped the model bench, Design failures, Model bench stopped by the mirror fault), from which the plots and the sweeps were drawn.
+Every row is met at every corner, and khoquietrail's sign-off ends in SIGNOFF PASS. The stretch row model_psrr_1m is unmet and printed, gates nothing, and stays in `signoff/pending` with its three recorded attempts, beside the current limit of the last review, which is not built yet, the one crossing listed below, and the settling after the release with 2 nF of domain capacitance, beyond the supported 1 nF. The step bench runs six regulators (from 0.5 mA and from no load, each with no domain capacitance, 200 pF and 1 nF), and the loop bench eight (no load and 4 mA, each with no domain capacitance, 200 pF, 1 nF and 2 nF). main_rejection_10k took 15 min 1 s of run S, beside the other benches on eight cores, and the whole of `.ci/run` took 20 min 24 s, so the bench's time-out stays at 30 minutes. Run S was made on commit ec99ee4; its values.csv equals that of the whole run before it (on 7b0bc5a, whose mirror fault stopped the model bench, Design failures, Model bench stopped by the mirror fault), from which the plots and the sweeps were drawn.
 
 The drawn core alone is signed off by `signoff run signoff/core.toml` (run C, within run S): zero errors in the kit's KLayout DRC deck and in Magic's full rules, LVS matched (81 devices, 5 ports), and the extracted core meets core_psrr_10k (at least 40 dB) with 46.5, 45.4, 47.4 and 46.1 dB at tt, ss_cold, ff_hot and ff_hot_high. The layout fault is caught by LVS there, the start-up fault is caught by bias_start in the regulator's run (30 us at every corner, where the generator never starts), and the mirror fault by model_rejection_10k (Model, below). tests/test_layout.py checks what LVS cannot see: every tap and n-well of the drawing reaches a port, and every well, tap, diffusion and MIM plate lies at least 2 um inside the boundary. A planted copy with the follower ring's tie removed (tests/cases/ring_untied.patch) passes DRC and LVS and fails that test.
 
