@@ -21,3 +21,9 @@ def test_loop_bench_wires_the_regulator_as_khoquietrail_does():
     for copy in ("1", "2", "3", "4"):
         names = [f"Rrail{copy}", f"Crail{copy}", f"Rsense{copy}", f"Csense{copy}"]
         assert _values(ROOT / "benches" / "loop.sp", names) == product
+
+
+def test_model_margin_deck_wires_the_regulator_as_khoquietrail_does():
+    product = _values(ROOT / "ip" / "khoquietrail.spice", ["RWRAIL", "CWRAIL", "RWFB", "CWFB"])
+    names = ["Rrail", "Crail", "Rsense", "Csense"]
+    assert _values(ROOT / "benches" / "model" / "margin.sp", names) == product
