@@ -316,6 +316,10 @@ by the command shown, from the project's root.
      - ``signoff sim -j 2 signoff/khoquietrail.toml noise --corner tt,ss_cold,ff_hot,ff_hot_high --out build/datasheet/noise``
      - extracted macro
      - rail noise, and the poly resistor's noise check
+   * - P17
+     - ``signoff sim signoff/khoquietrail.toml psrr --corner ff_hot_high --at vdd=1.7 --out build/datasheet/psrr_1v7``
+     - extracted macro
+     - supply rejection at ff, 1.7 V, 85 C with the passives high
    * - DOM
      - ``make domain``
      - kit cells alone
@@ -1304,7 +1308,13 @@ mean), and one with 2.25 mA steady and 3.5 mA while it is high (76 pC). The
 mean load is 4.14 to 4.21 mA at every corner. The mean rail stays within
 2.30 mV of 1.00 V, its lowest point is 0.828 V, at ff_hot_high under the
 first 145 pC burst after idle, and the domain counts without error at every
-corner under both bursts (run W).
+corner under both bursts (run W). The bench starts its bursts on a domain
+edge. A wake from idle into the full load takes the rail below 0.925 V at
+ss_cold, where the 0.5 to 4 mA step with no domain capacitance undershoots by
+89.3 mV (run W), and the cells were run at 5 MHz there only from 0.925 V up
+(run DOM). A domain edge that falls within that undershoot can miss its
+timing. A domain's timing must allow for the rail's undershoot, which the
+specification bounds at 180 mV.
 
 The kit's cells set the domain's own clock, not the regulator. At ss and
 -10 C every pull-up of these cells is a pfet_01v8_hvt whose threshold (near
@@ -1504,10 +1514,13 @@ figures are of the first cut, with all of Cc on GATE.
 With Cc split behind Rz, the loop and psrr benches were run again at every
 crossing, on the extracted core. The phase margin is at least 67.6 degrees
 with up to 1 nF of domain capacitance and 55.6 degrees with 2 nF (ff_hot_1v7
-and fs_hot_1v7), the rejection at 10 kHz at least 45.8 dB (sf_hot_1v7) and at
-100 kHz at least 31.0 dB (ff_hot_1v7). The lowest rejection from 1 to 30 MHz
-falls under the 19 dB of psrr_hf at the hot crossings with a 1.7 V supply,
-18.14 dB at worst (ff_hot_1v7), where the first cut gave 18.27 dB. That case
+and fs_hot_1v7), the rejection at 10 kHz at least 45.4 dB (ss_cold) and at
+100 kHz at least 31.0 dB (ff_hot_1v7). That run's crossings at ff with a
+1.7 V supply have typical passives. At ff, 1.7 V and 85 C with the passives
+high, both fall under these figures, to 45.1 dB and 29.4 dB on the extracted
+macro (run P17), and the specification's 40 dB and 20 dB still hold there.
+The lowest rejection from 1 to 30 MHz falls under the 19 dB of psrr_hf at the
+hot crossings with a 1.7 V supply, 18.14 dB at worst (ff_hot_1v7), where the first cut gave 18.27 dB. That case
 is an open item. The release from 4 mA to no load with 1 nF, run on the
 schematic at six corners and crossings, settled within 10 mV in at most
 1.81 us. The

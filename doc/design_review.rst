@@ -359,3 +359,10 @@ bench or sign-off row that covers it in the project. Rows are those of ``signoff
        (signoff/pending).
      - row bypass_capacitance of signoff/bypass.toml; tests/test_macro_layout.py
        (area, a listed miss)
+   * - G1
+     - The datasheet's wake and crossing sentences held only where bursts
+       start on a domain edge and the ff crossings at 1.7 V hold typical
+       passives.
+     - note
+     - Both state their conditions, with run P17.
+     - the datasheet and README
