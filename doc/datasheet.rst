@@ -1311,8 +1311,8 @@ first 145 pC burst after idle, and the domain counts without error at every
 corner under both bursts (run W). The bench starts its bursts on a domain
 edge. A wake from idle into the full load takes the rail below 0.925 V at
 ss_cold, where the 0.5 to 4 mA step with no domain capacitance undershoots by
-89.3 mV (run W), and the cells were run at 5 MHz there only from 0.925 V up
-(run DOM). A domain edge that falls within that undershoot can miss its
+89.3 mV on the extracted macro (run W), and the cells were run at 5 MHz there
+only from 0.925 V up (run DOM). A domain edge that falls within that undershoot can miss its
 timing. A domain's timing must allow for the rail's undershoot, which the
 specification bounds at 180 mV.
 
@@ -1520,8 +1520,8 @@ and fs_hot_1v7), the rejection at 10 kHz at least 45.4 dB (ss_cold) and at
 high, both fall under these figures, to 45.1 dB and 29.4 dB on the extracted
 macro (run P17), and the specification's 40 dB and 20 dB still hold there.
 The lowest rejection from 1 to 30 MHz falls under the 19 dB of psrr_hf at the
-hot crossings with a 1.7 V supply, 18.14 dB at worst (ff_hot_1v7), where the first cut gave 18.27 dB. That case
-is an open item. The release from 4 mA to no load with 1 nF, run on the
+hot crossings with a 1.7 V supply, 18.14 dB at worst (ff_hot_1v7), where the
+first cut gave 18.27 dB. That case is an open item. The release from 4 mA to no load with 1 nF, run on the
 schematic at six corners and crossings, settled within 10 mV in at most
 1.81 us. The
 figures and commands are in Crossings.

@@ -192,7 +192,7 @@ The LEF puts li to met4 under OBS outside the pins. met5 is under OBS over Cc, o
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and passives that the specification's ranges allow, with the core's schematic. doc/crossings.rst gives the figures and the commands. Every locked row that those benches measure held at every crossing. The first start-up stayed on at ff and fs at 1.95 V and 85 C, and was redesigned (doc/failures.rst). The lowest figures of those runs, made on the first cut's schematic, were 47.0 dB of rejection at 10 kHz, 36.0 dB at 100 kHz and 57.5 degrees of phase margin. After Cc was split behind Rz and the tail halved, the loop and psrr benches were run again at every crossing on the extracted core: the margin is at least 67.6 degrees with up to 1 nF of domain capacitance and 55.6 degrees with 2 nF, rejection at 10 kHz at least 45.4 dB (ss_cold) and at 100 kHz at least 31.0 dB (ff, 1.7 V, 85 C). That run's crossings at ff with a 1.7 V supply have typical passives. At ff, 1.7 V and 85 C with the passives high, both fall under these figures, to 45.1 dB and 29.4 dB on the extracted macro (run P17 of the datasheet), and the specification's 40 dB and 20 dB still hold there. The lowest rejection from 1 to 30 MHz falls under psrr_hf's 19 dB at the hot crossings with a 1.7 V supply (18.07 dB at ff, 1.7 V, 85 C with the current limit, 18.14 dB before it), where the first cut missed it too (18.27 dB); that case is listed in `signoff/pending`. With the limit, the overload bench was run at every crossing and at ff, 1.95 V, -10 C on the extracted core: the short current lies from 13.4 to 19.9 mA, the rail peaks at most 1.0018 V after a 20 mA overload or a short, and it settles within 2.31 us (doc/crossings.rst, Current limit).
+Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and passives that the specification's ranges allow, with the core's schematic. doc/crossings.rst gives the figures and the commands. Every locked row that those benches measure held at every crossing. The first start-up stayed on at ff and fs at 1.95 V and 85 C, and was redesigned (doc/failures.rst). The lowest figures of those runs, made on the first cut's schematic, were 47.0 dB of rejection at 10 kHz, 36.0 dB at 100 kHz and 57.5 degrees of phase margin. After Cc was split behind Rz and the tail halved, the loop and psrr benches were run again at every crossing on the extracted core: the margin is at least 67.6 degrees with up to 1 nF of domain capacitance and 55.6 degrees with 2 nF, rejection at 10 kHz at least 45.4 dB (ss_cold) and at 100 kHz at least 31.0 dB (ff, 1.7 V, 85 C), from run X of the datasheet. That run's crossings at ff with a 1.7 V supply have typical passives. At ff, 1.7 V and 85 C with the passives high, both fall under these figures, to 45.1 dB and 29.4 dB on the extracted macro (run P17 of the datasheet), and the specification's 40 dB and 20 dB still hold there. The lowest rejection from 1 to 30 MHz falls under psrr_hf's 19 dB at the hot crossings with a 1.7 V supply (18.07 dB at ff, 1.7 V, 85 C with the current limit, 18.14 dB before it), where the first cut missed it too (18.27 dB); that case is listed in `signoff/pending`. With the limit, the overload bench was run at every crossing and at ff, 1.95 V, -10 C on the extracted core: the short current lies from 13.4 to 19.9 mA, the rail peaks at most 1.0018 V after a 20 mA overload or a short, and it settles within 2.31 us (doc/crossings.rst, Current limit).
 
 ## Ports
 
